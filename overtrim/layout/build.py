@@ -1,0 +1,40 @@
+# ============================================================================
+# build.py    klayout entry: one cell from the design record to GDS
+# ============================================================================
+# Run as: klayout -zz -r overtrim/layout/build.py -rd design=R -rd cell=C -rd out=F
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+import klayout.db as db  # noqa: E402
+
+from overtrim import primitives, record  # noqa: E402
+from overtrim.layout import arrays  # noqa: E402
+
+
+def build(record_path, cell, out):
+    design = record.load(record_path)
+    plan = primitives.plan(design, cell)
+    layout = db.Layout()
+    arrays.draw(layout, plan)
+    target = Path(out)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+
+
+def main():
+    given = globals()
+    missing = [name for name in ("design", "cell", "out") if not given.get(name)]
+    if missing:
+        sys.stderr.write(f"build: missing -rd {', '.join(missing)}\n")
+        sys.exit(2)
+    try:
+        build(given["design"], given["cell"], given["out"])
+    except record.RecordError as error:
+        sys.stderr.write(f"build: {error}\n")
+        sys.exit(1)
+
+
+main()

@@ -1,0 +1,239 @@
+# ============================================================================
+# primitives.py    primitive plans shared by layout and netlist
+# ============================================================================
+
+from dataclasses import dataclass
+
+from overtrim.record import RecordError, cell_entry
+
+MODELS     = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+PCELLS     = {"nmos": "nmosHV", "pmos": "pmosHV"}
+RAILS      = {"nmos": "VSS", "pmos": "VDD"}
+MIN_LENGTH = {"nmos": 0.45, "pmos": 0.40}
+MIN_FINGER = 0.30
+GRID       = 0.01
+DUMMY      = "dummy"
+
+
+class ParameterError(RecordError):
+    pass
+
+
+@dataclass
+class Plan:
+    cell:      str
+    primitive: str
+    kind:      str
+    finger_w:  float
+    l:         float
+    ng:        int
+    ports:     list
+    nets:      dict
+    rows:      list
+
+    @property
+    def model(self):
+        return MODELS[self.kind]
+
+    @property
+    def rail(self):
+        return RAILS[self.kind]
+
+    @property
+    def unit_w(self):
+        return round(self.finger_w * self.ng, 6)
+
+    def units(self):
+        for row, slots in enumerate(self.rows):
+            for column, device in enumerate(slots):
+                yield row, column, device
+
+    def device_widths(self):
+        widths = {}
+        for _, _, device in self.units():
+            if device != DUMMY:
+                widths[device] = round(widths.get(device, 0.0) + self.unit_w, 6)
+        return widths
+
+
+# ---------------------------------------------------------------------------
+# Parameter checks
+# ---------------------------------------------------------------------------
+
+def _fail(cell, name, value, reason):
+    raise ParameterError(f"{cell}: {name} = {value!r}: {reason}")
+
+
+def _number(cell, entry, name):
+    if name not in entry:
+        raise ParameterError(f"{cell}: {name} is missing")
+    value = entry[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        _fail(cell, name, value, "must be a number in um")
+    return float(value)
+
+
+def _count(cell, entry, name):
+    if name not in entry:
+        raise ParameterError(f"{cell}: {name} is missing")
+    value = entry[name]
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        _fail(cell, name, value, "must be a positive integer")
+    return value
+
+
+def _on_grid(value):
+    steps = value / GRID
+    return abs(steps - round(steps)) < 1e-6
+
+
+def _kind(cell, entry):
+    value = entry.get("type")
+    if value not in MODELS:
+        _fail(cell, "type", value, "must be 'nmos' or 'pmos'")
+    return value
+
+
+def _finger(cell, name, value):
+    if value < MIN_FINGER - 1e-9:
+        _fail(cell, name, value, f"a finger must be at least {MIN_FINGER} um")
+    if not _on_grid(value):
+        _fail(cell, name, value, "a finger must be a multiple of 10 nm")
+
+
+def _length(cell, name, value, kind):
+    if value < MIN_LENGTH[kind] - 1e-9:
+        _fail(cell, name, value, f"{kind} length must be at least {MIN_LENGTH[kind]} um")
+    if not _on_grid(value):
+        _fail(cell, name, value, "length must be a multiple of 10 nm")
+
+
+def _known_keys(cell, entry, keys):
+    for key in entry:
+        if key not in keys:
+            raise ParameterError(f"{cell}: unknown parameter '{key}'")
+
+
+# ---------------------------------------------------------------------------
+# Common-centroid pair
+# ---------------------------------------------------------------------------
+
+PAIR_KEYS = {"primitive", "type", "finger_w", "l", "fingers", "rows"}
+
+
+def abba_pair(cell, entry):
+    _known_keys(cell, entry, PAIR_KEYS)
+    kind = _kind(cell, entry)
+    finger_w = _number(cell, entry, "finger_w")
+    _finger(cell, "finger_w", finger_w)
+    length = _number(cell, entry, "l")
+    _length(cell, "l", length, kind)
+    fingers = _count(cell, entry, "fingers")
+    rows = _count(cell, entry, "rows")
+    if fingers % (2 * rows):
+        _fail(cell, "fingers", fingers,
+              f"each of the {rows} rows needs an even share of fingers for A B B A")
+
+    groups = fingers // rows // 2
+    pattern = []
+    for row in range(rows):
+        group = ["A", "B", "B", "A"] if row % 2 == 0 else ["B", "A", "A", "B"]
+        pattern.append([DUMMY] + group * groups + [DUMMY])
+
+    rail = RAILS[kind]
+    nets = {
+        "A":   {"d": "DA", "g": "GA", "s": "S", "b": rail},
+        "B":   {"d": "DB", "g": "GB", "s": "S", "b": rail},
+        DUMMY: {"d": rail, "g": rail, "s": rail, "b": rail},
+    }
+    return Plan(cell, "abba_pair", kind, finger_w, length, 1,
+                ["DA", "DB", "GA", "GB", "S", rail], nets, pattern)
+
+
+# ---------------------------------------------------------------------------
+# Ratioed mirror array
+# ---------------------------------------------------------------------------
+
+MIRROR_KEYS = {"primitive", "type", "unit_w", "unit_l", "unit_fingers", "ratios"}
+
+
+def interdigitate(ratios):
+    """Slot order that keeps every device's centroid near the middle."""
+    total = sum(ratios)
+    slots = [None] * total
+    left = list(ratios)
+
+    pairs = [(i, total - 1 - i) for i in range(total // 2 - 1, -1, -1)]
+    odd = sorted((k for k, count in enumerate(ratios) if count % 2),
+                 key=lambda k: (-ratios[k], k))
+    if total % 2:
+        centre = odd.pop(0)
+        slots[total // 2] = centre
+        left[centre] -= 1
+
+    # odd leftovers share the innermost pairs
+    flip = False
+    while odd:
+        first, second = odd.pop(0), odd.pop(0)
+        low, high = pairs.pop(0)
+        if flip:
+            first, second = second, first
+        slots[low], slots[high] = first, second
+        left[first] -= 1
+        left[second] -= 1
+        flip = not flip
+
+    for low, high in pairs:
+        device = max((k for k in range(len(left)) if left[k] >= 2),
+                     key=lambda k: (left[k] / ratios[k], -k))
+        slots[low] = slots[high] = device
+        left[device] -= 2
+    return slots
+
+
+def mirror_array(cell, entry):
+    _known_keys(cell, entry, MIRROR_KEYS)
+    kind = _kind(cell, entry)
+    unit_w = _number(cell, entry, "unit_w")
+    unit_l = _number(cell, entry, "unit_l")
+    _length(cell, "unit_l", unit_l, kind)
+    fingers = _count(cell, entry, "unit_fingers")
+    finger_w = round(unit_w / fingers, 6)
+    _finger(cell, "unit_w / unit_fingers", finger_w)
+    if not _on_grid(unit_w):
+        _fail(cell, "unit_w", unit_w, "must be a multiple of 10 nm")
+
+    ratios = entry.get("ratios")
+    if not isinstance(ratios, list) or len(ratios) < 2:
+        _fail(cell, "ratios", ratios, "must list at least two device ratios")
+    for ratio in ratios:
+        if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+            _fail(cell, "ratios", ratios, f"ratio {ratio!r} is not a positive integer")
+
+    rail = RAILS[kind]
+    names = [f"D{k}" for k in range(len(ratios))]
+    nets = {name: {"d": name, "g": "D0", "s": rail, "b": rail} for name in names}
+    nets[DUMMY] = {"d": rail, "g": rail, "s": rail, "b": rail}
+    slots = [names[k] for k in interdigitate(ratios)]
+    return Plan(cell, "mirror_array", kind, finger_w, unit_l, fingers,
+                names + [rail], nets, [[DUMMY] + slots + [DUMMY]])
+
+
+# ---------------------------------------------------------------------------
+# Lookup
+# ---------------------------------------------------------------------------
+
+BUILDERS = {"abba_pair": abba_pair, "mirror_array": mirror_array}
+
+
+def plan(record, cell):
+    entry = cell_entry(record, cell)
+    primitive = entry.get("primitive")
+    if primitive not in BUILDERS:
+        raise ParameterError(f"{cell}: primitive = {primitive!r}: unknown primitive "
+                             f"(known: {', '.join(sorted(BUILDERS))})")
+    return BUILDERS[primitive](cell, entry)
+
+
+def plans(record):
+    return [plan(record, cell) for cell in record]
