@@ -1,0 +1,159 @@
+================================================================================
+Design review findings
+================================================================================
+
+1. Findings on the plan
+=======================
+
+The plan of the library was reviewed once before design work, and the
+findings R1 to R11 came out of it. Each is listed below with the fix taken
+into the plan, the test or run that must cover it and where that stands now.
+A finding whose part is not built yet points at its row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 18 14
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - R1
+     - A load mirror of 44/6 um puts 1.5 pF on the mirror node and its pole
+       at 15 MHz, which costs the gbw row at ss and the phase margin at ff.
+     - high
+     - M3 and M4 at 12.5/3 um, mirror pole kept above three times the loop
+       crossing, first cut models every pole and zero below 5 GBW.
+     - loop bench at all corners and crossings, before and after layout;
+       first-cut model against the loop bench
+     - mirror_n is drawn at 12.5/3 um; op-amp not built
+       (unbuilt:flow:first-cut)
+   * - R2
+     - The budget took GBW as gm1/(2 pi Cc), but the row judges the loop's
+       unity crossing, about 0.7 of it.
+     - high
+     - gm1 raised by a quarter, loop crossing budgeted at 23 MHz or more at
+       ss.
+     - loop and supply benches; untrimmed_offset_sigma row
+     - not built (unbuilt:flow:first-cut)
+   * - R3
+     - The worst phase margin lies at ff, 125 C, 3.0 V and with transistors
+       against bcs passives, not at the ff sign-off corner.
+     - high
+     - The search scores every candidate at the corners and the crossings.
+     - crossing study on the extracted netlist
+     - not built (unbuilt:study:crossings)
+   * - R4
+     - Rz from (CL + Cc)/(gm6 Cc) puts the zero well above the non-dominant
+       pole and costs about 6 deg at ff.
+     - medium
+     - Rz = (Cc + CL)(Cc + C1)/(gm6 Cc^2), C1 from the extracted netlist.
+     - first-cut Rz against a pole-zero fit of the loop bench
+     - not built (unbuilt:flow:first-cut)
+   * - R5
+     - A trim unit sigma of Iu/4 leaves a quarter of dies non-monotonic at
+       the code 15 to 16 transition.
+     - medium
+     - Unit sigma at most Iu/(3 sqrt(31)); the trim bench prints msb_step.
+     - trim_msb_step row; mirror_ratio_sigma row of the DAC unit
+     - not built (unbuilt:cell:trim-dac)
+   * - R6
+     - Trimming again at every corner hides that a fixed trim current loses
+       track of gm1 at 125 C.
+     - high
+     - Trim once at 27 C and 3.3 V and judge at the corner; the trim step
+       tracks gm1 within 5 %.
+     - trimmed_offset row at tt, ss and ff; trim-step tracking test
+     - not built (unbuilt:flow:trim-search)
+   * - R7
+     - CMRR measured open loop at its own DC point reads the offset, not
+       the CMRR.
+     - medium
+     - DC loop closed through a large inductor, AC open.
+     - cmrr bench with a 1 mV offset sample
+     - not built (opamp:spec)
+   * - R8
+     - LVS does not compare resistor bodies, so a wrong Rz or TIA string
+       passes.
+     - medium
+     - Own resistor check of every rppd against the design record; fault
+       rppd_length.
+     - own resistor check and its fault
+     - not built (unbuilt:check:resistor-sizes)
+   * - R9
+     - A pair drawn A A B B in every row cancels its own centroid error
+       once the rows are mirrored, so a centroid check passes it.
+     - medium
+     - Each row of pair_p is drawn A B B A (the odd row B A A B), so a row's
+       A and B centroids coincide on their own and an exchange of one A and
+       one B unit in a single row moves that row's centroids. The check
+       compares centroids per row and over the pair.
+     - tests/test_primitives.py (slot centroids of each row);
+       tests/test_layout.py (gate-area centroids from the GDS, clean and
+       with one exchange in one row)
+     - drawn and tested for pair_p; the own layout check and the
+       centroid_off fault are not built (unbuilt:check:layout,
+       unbuilt:fault:centroid-off)
+   * - R10
+     - The slew step of 1.0 V to 2.0 V leaves the input common-mode range
+       at ss and -40 C.
+     - medium
+     - Every bench holds 1.2 V of common mode; the slew step runs from
+       0.5 V to 1.5 V.
+     - slew bench at the crossings
+     - not built (opamp:spec)
+   * - R11
+     - A voltage-only loop probe reads the phase margin about 2.5 deg high.
+     - high
+     - Tian's two-injection probe in the loop bench; 60 deg kept before
+       layout.
+     - loop bench against a second method at one point; phase_margin row
+       after layout
+     - not built (opamp:spec)
+
+2. Cases from a second reading
+==============================
+
+A second reading of the plan and the specification, without simulation,
+raised the two cases below. Both concern the op-amp, which is not built yet,
+so the rule of each has been written into the reasons of its pending rows.
+The first stage that the primitives already form was simulated for S1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - case
+     - failing case
+     - rule taken into the plan
+     - status
+   * - S1
+     - The pin table promises an input common mode of 0.2 V to VDD - 1.4 V,
+       but every bench and the search work at 1.2 V. At 0.2 V the load
+       mirror's gate voltage can exceed the input pair's source-gate
+       voltage, leaving M1 with almost no drain-source voltage, so an
+       op-amp that fails at the low end would pass every row.
+     - Loop gain and offset at VCM = 0.2 V and VDD - 1.4 V with OUT held at
+       mid-supply, at every corner and crossing, in the search and again
+       after layout.
+     - The first stage alone does not show the failure. The bench
+       first_stage (pair_p on mirror_n with its tail from mirror_p) ran on
+       the extracted cells in ``signoff sim signoff/primitives.toml
+       first_stage`` at tt, ss and ff, each at 3.0 V and 3.6 V and at -40 C
+       and 125 C. At 0.2 V the pair keeps 0.49 V to 0.70 V of source-drain
+       voltage, because the HV PMOS needs about 1.35 V of source-gate
+       voltage against 0.86 V to 1.02 V on the load mirror's gate. At
+       VDD - 1.4 V the tail keeps 0.40 V to 0.61 V and its current stays
+       within 49.7 uA to 50.3 uA. The op-amp rows at both ends are not
+       built yet (unbuilt:flow:search, unbuilt:study:pre-layout).
+   * - S2
+     - The crossing study runs only the shortest bench of each block, which
+       for the op-amp is the supply bench, so the phase margin and the
+       trimmed offset are never looked at after extraction inside the
+       stated supply and temperature range.
+     - The loop, slew and trim benches run on the extracted op-amp at every
+       crossing, outside CI, and every miss is mended or listed before a
+       release.
+     - not built yet (unbuilt:study:crossings)
