@@ -90,12 +90,16 @@ A finding whose part is not built yet points at its row of signoff/pending.
        A and B centroids coincide on their own and an exchange of one A and
        one B unit in a single row moves that row's centroids. The check
        compares centroids per row and over the pair.
-     - tests/test_primitives.py (slot centroids of each row);
-       tests/test_layout.py (gate-area centroids from the GDS, clean and
-       with one exchange in one row)
-     - drawn and tested for pair_p; the own layout check and the
-       centroid_off fault are not built (unbuilt:check:layout,
-       unbuilt:fault:centroid-off)
+     - tests/test_primitives.py, test_pair_rows_share_centroid (slot
+       centroids of each row); tests/test_layout.py,
+       test_clean_pair_centroids and test_swapped_pair_centroids (gate-area
+       centroids extracted from the GDS)
+     - Drawn and tested for pair_p. In ``python3 -m pytest -q
+       tests/test_layout.py`` the clean pair's A and B centroids coincide
+       (0 dbu) per row and over the pair, and exchanging the first A and B
+       units of row 0 separates them by 456 dbu in that row and 228 dbu
+       over the pair. The own layout check and the centroid_off fault are
+       not built (unbuilt:check:layout, unbuilt:fault:centroid-off).
    * - R10
      - The slew step of 1.0 V to 2.0 V leaves the input common-mode range
        at ss and -40 C.

@@ -111,7 +111,7 @@ def _length(cell, name, value, kind):
 def _known_keys(cell, entry, keys):
     for key in entry:
         if key not in keys:
-            raise ParameterError(f"{cell}: unknown parameter '{key}'")
+            _fail(cell, key, entry[key], "unknown parameter")
 
 
 # ---------------------------------------------------------------------------
@@ -185,7 +185,7 @@ def interdigitate(ratios):
 
     for low, high in pairs:
         device = max((k for k in range(len(left)) if left[k] >= 2),
-                     key=lambda k: (left[k] / ratios[k], -k))
+                     key=lambda k: (left[k] / ratios[k], -ratios[k], -k))
         slots[low] = slots[high] = device
         left[device] -= 2
     return slots

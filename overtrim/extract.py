@@ -1,0 +1,287 @@
+# ============================================================================
+# extract.py    transistors and nets traced from a GDS
+# ============================================================================
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+# ---------------------------------------------------------------------------
+# Layers and connectivity
+# ---------------------------------------------------------------------------
+LAYERS = {
+    "activ":   (1, 0),
+    "poly":    (5, 0),
+    "contact": (6, 0),
+    "metal1":  (8, 0),
+    "metal2":  (10, 0),
+    "psd":     (14, 0),
+    "via1":    (19, 0),
+    "via2":    (29, 0),
+    "metal3":  (30, 0),
+    "nwell":   (31, 0),
+}
+LABELS = {
+    "metal1": (8, 25),
+    "metal2": (10, 25),
+    "metal3": (30, 25),
+}
+STACK = ["metal1", "via1", "metal2", "via2", "metal3"]
+KINDS = {"pmos": "PMOS", "nmos": "NMOS"}
+
+
+class ExtractError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name:     str
+    kind:     str
+    gate:     str
+    source:   str
+    drain:    str
+    w:        float
+    l:        float
+    area:     float
+    centroid: tuple
+    dbu:      float
+
+    @property
+    def area_um2(self):
+        return self.area * self.dbu ** 2
+
+    @property
+    def centroid_um(self):
+        return (self.centroid[0] * self.dbu, self.centroid[1] * self.dbu)
+
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+
+def _read(path):
+    if not path.is_file():
+        raise ExtractError(f"{path}: GDS file not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except (RuntimeError, OSError) as error:
+        raise ExtractError(f"{path}: not a readable layout ({error})") from None
+    if layout.cells() == 0:
+        raise ExtractError(f"{path}: layout holds no cells")
+    return layout
+
+
+def _top_cell(layout, path, name):
+    if name is not None:
+        cell = layout.cell(name)
+        if cell is None:
+            raise ExtractError(f"{path}: no cell '{name}'")
+        return cell
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise ExtractError(f"{path}: {len(tops)} top cells ({names}); name the one to extract")
+    return tops[0]
+
+
+def _label_count(layout, top):
+    count = 0
+    for pair in LABELS.values():
+        index = layout.find_layer(*pair)
+        if index is not None:
+            count += db.Texts(top.begin_shapes_rec(index)).count()
+    return count
+
+
+# ---------------------------------------------------------------------------
+# Gate geometry
+# ---------------------------------------------------------------------------
+
+def _moments(polygon):
+    """Twice the signed area and its first moments, summed over hull and holes."""
+    contours = [list(polygon.each_point_hull())]
+    contours += [list(polygon.each_point_hole(k)) for k in range(polygon.holes())]
+    twice, moment_x, moment_y = 0, 0, 0
+    for points in contours:
+        for first, second in zip(points, points[1:] + points[:1]):
+            cross = first.x * second.y - second.x * first.y
+            twice += cross
+            moment_x += (first.x + second.x) * cross
+            moment_y += (first.y + second.y) * cross
+    return twice, moment_x, moment_y
+
+
+def _gate_shapes(l2n, poly, device, gate_id):
+    """Gate terminal polygons of a device, in top cell coordinates (dbu).
+
+    The extractor keeps each device's terminal shapes in its abstract cell,
+    tagged with the TERMINAL_ID property, and the device's placement maps
+    them into the top cell once the netlist is flattened.
+    """
+    layout = l2n.internal_layout()
+    cell = layout.cell(device.device_abstract.cell_index())
+    place = device.trans.to_itrans(layout.dbu)
+    polygons = []
+    for shape in cell.shapes(l2n.layer_of(poly)).each():
+        if shape.property("TERMINAL_ID") == gate_id:
+            polygons.append(shape.polygon.transformed(place))
+    return polygons
+
+
+# ---------------------------------------------------------------------------
+# Extraction
+# ---------------------------------------------------------------------------
+
+def _trace(layout, top):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    drawn = {name: l2n.make_layer(layout.layer(*pair), name) for name, pair in LAYERS.items()}
+    labels = {metal: l2n.make_text_layer(layout.layer(*pair), f"{metal}_label")
+              for metal, pair in LABELS.items()}
+    substrate = l2n.make_layer("substrate")
+
+    gate = drawn["activ"] & drawn["poly"]
+    diffusion = drawn["activ"] - drawn["poly"]
+    well = drawn["activ"] & drawn["psd"] & drawn["nwell"]
+    regions = {
+        "pmos_gate":      gate & well,
+        "nmos_gate":      gate - well,
+        "pmos_diffusion": diffusion & well,
+        "nmos_diffusion": diffusion - well,
+    }
+    for name, region in regions.items():
+        l2n.register(region, name)
+
+    # Gate terminals go onto GatPoly so that they join the poly nets, and
+    # their shapes are read back from that layer for the centroids. NMOS
+    # bulk has no drawn layer, so an empty one stands in.
+    pmos = db.DeviceExtractorMOS4Transistor(KINDS["pmos"])
+    l2n.extract_devices(pmos, {"SD": regions["pmos_diffusion"], "G": regions["pmos_gate"],
+                               "P": drawn["poly"], "W": drawn["nwell"], "tG": drawn["poly"]})
+    nmos = db.DeviceExtractorMOS4Transistor(KINDS["nmos"])
+    l2n.extract_devices(nmos, {"SD": regions["nmos_diffusion"], "G": regions["nmos_gate"],
+                               "P": drawn["poly"], "W": substrate, "tG": drawn["poly"]})
+
+    # Connectivity
+    conductors = [regions["pmos_diffusion"], regions["nmos_diffusion"], drawn["poly"],
+                  drawn["contact"], drawn["nwell"], substrate] + [drawn[name] for name in STACK]
+    for region in conductors:
+        l2n.connect(region)
+    for region in (regions["pmos_diffusion"], regions["nmos_diffusion"], drawn["poly"]):
+        l2n.connect(region, drawn["contact"])
+    l2n.connect(drawn["contact"], drawn["metal1"])
+    for lower, upper in zip(STACK, STACK[1:]):
+        l2n.connect(drawn[lower], drawn[upper])
+    for metal, text in labels.items():
+        l2n.connect(drawn[metal], text)
+    l2n.extract_netlist()
+
+    # Flat gate for the area balance
+    flat_gate = (db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["activ"])))
+                 & db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["poly"]))))
+    return l2n, drawn["poly"], flat_gate
+
+
+def _net_name(device, terminal):
+    net = device.net_for_terminal(terminal)
+    if net is None:
+        return ""
+    return net.name or net.expanded_name()
+
+
+def extract(path, cell=None):
+    """Transistors of the top cell (or the named cell) of a GDS file."""
+    path = Path(path)
+    layout = _read(path)
+    top = _top_cell(layout, path, cell)
+    if _label_count(layout, top) == 0:
+        raise ExtractError(f"{path}: cell {top.name} has no labels on "
+                           + ", ".join(f"{a}/{b}" for a, b in LABELS.values()))
+
+    l2n, poly, flat_gate = _trace(layout, top)
+    errors = [entry.message for entry in l2n.each_log_entry()
+              if entry.severity == db.LogEntryData.Error]
+    if errors:
+        raise ExtractError(f"{path}: extraction of {top.name} failed: {'; '.join(errors)}")
+
+    netlist = l2n.netlist()
+    netlist.flatten()
+    circuit = netlist.circuit_by_name(top.name)
+    if circuit is None:
+        raise ExtractError(f"{path}: no circuit extracted for cell {top.name}")
+
+    dbu = layout.dbu
+    kinds = {name: kind for kind, name in KINDS.items()}
+    transistors = []
+    for device in circuit.each_device():
+        device_class = device.device_class()
+        terminals = {terminal.name: terminal.id()
+                     for terminal in device_class.terminal_definitions()}
+        gate_net = device.net_for_terminal(terminals["G"])
+        where = device.trans.disp
+        if gate_net is None or not gate_net.name:
+            raise ExtractError(f"{path}: {device_class.name} {device.expanded_name()} at "
+                               f"({where.x:g}, {where.y:g}) um has a gate net without a label")
+
+        polygons = _gate_shapes(l2n, poly, device, terminals["G"])
+        if not polygons:
+            raise ExtractError(f"{path}: {device_class.name} {device.expanded_name()} at "
+                               f"({where.x:g}, {where.y:g}) um has no gate shape")
+        twice, moment_x, moment_y = (sum(values) for values in zip(*map(_moments, polygons)))
+        transistors.append(Transistor(
+            name=device.expanded_name(),
+            kind=kinds[device_class.name],
+            gate=gate_net.name,
+            source=_net_name(device, terminals["S"]),
+            drain=_net_name(device, terminals["D"]),
+            w=device.parameter("W"),
+            l=device.parameter("L"),
+            area=abs(twice) / 2,
+            centroid=(moment_x / (3 * twice), moment_y / (3 * twice)),
+            dbu=dbu,
+        ))
+
+    if not transistors:
+        raise ExtractError(f"{path}: cell {top.name} holds no transistors")
+
+    # Every drawn gate must belong to exactly one device, so the summed gate
+    # areas are held against the flat Activ and GatPoly overlap.
+    drawn_area = flat_gate.area()
+    found_area = sum(transistor.area for transistor in transistors)
+    if abs(found_area - drawn_area) > 0.5:
+        raise ExtractError(f"{path}: devices of {top.name} cover {found_area * dbu ** 2:.4f} um2 "
+                           f"of {drawn_area * dbu ** 2:.4f} um2 of drawn gate")
+    return transistors
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m overtrim.extract",
+                                     description="List the transistors traced from a GDS.")
+    parser.add_argument("gds")
+    parser.add_argument("--cell", help="cell to extract when the file has several top cells")
+    options = parser.parse_args(argv)
+    try:
+        transistors = extract(options.gds, options.cell)
+    except ExtractError as error:
+        sys.stderr.write(f"extract: {error}\n")
+        return 1
+
+    print(f"{'device':<8} {'kind':<5} {'gate':<8} {'source':<8} {'drain':<8} "
+          f"{'W/um':>8} {'L/um':>6} {'area/um2':>9} {'x/um':>9} {'y/um':>9}")
+    for item in transistors:
+        x, y = item.centroid_um
+        print(f"{item.name:<8} {item.kind:<5} {item.gate:<8} {item.source:<8} {item.drain:<8} "
+              f"{item.w:8.3f} {item.l:6.3f} {item.area_um2:9.4f} {x:9.4f} {y:9.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
