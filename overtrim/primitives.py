@@ -48,13 +48,6 @@ class Plan:
             for column, device in enumerate(slots):
                 yield row, column, device
 
-    def device_widths(self):
-        widths = {}
-        for _, _, device in self.units():
-            if device != DUMMY:
-                widths[device] = round(widths.get(device, 0.0) + self.unit_w, 6)
-        return widths
-
 
 # ---------------------------------------------------------------------------
 # Parameter checks

@@ -5,8 +5,8 @@
 import klayout.db as db
 
 from overtrim.layout import rings
-from overtrim.layout.kit import (CONT_ENCLOSURE, CONT_SIZE, CONT_SPACE, DBU, POLY_OVERHANG,
-                                 PSD_MARGIN, TGO_MARGIN, VIA_PAD, Kit, snap, um)
+from overtrim.layout.kit import (CONT_ENCLOSURE, CONT_SIZE, CONT_SPACE, DBU, PSD_MARGIN,
+                                 TGO_MARGIN, VIA_PAD, Kit, snap, um)
 from overtrim.layout.route import Router
 from overtrim.primitives import DUMMY, PCELLS
 
@@ -199,8 +199,7 @@ def draw(layout, plan):
         ys = sorted(tracks[net])
         for x in (-STRAP_INSET - (k + 0.5) * STRAP_PITCH, width + STRAP_INSET + (k + 0.5) * STRAP_PITCH):
             x = snap(x, 0.005)
-            router.box("Metal3", x - STRAP_WIDTH / 2, ys[0] - VIA_PAD / 2,
-                       x + STRAP_WIDTH / 2, ys[-1] + VIA_PAD / 2)
+            router.path("Metal3", [(x, ys[0]), (x, ys[-1])], STRAP_WIDTH)
             for y in ys:
                 router.via(x, y, "Metal2", "Metal3")
             straps.setdefault(net, (x, ys))

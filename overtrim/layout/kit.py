@@ -39,9 +39,10 @@ CONT_SPACE     = 0.20
 CONT_ENCLOSURE = 0.07
 VIA_SIZE       = 0.19
 VIA_PAD        = 0.29
-POLY_OVERHANG  = 0.18
 TGO_MARGIN     = 0.62
-NWELL_MARGIN   = 0.62
+
+# pSD over a PMOS row reaches as far as the PCells' own (sideways, at the
+# finger ends), so that no notch is left for rule pSD.b
 PSD_MARGIN     = (0.18, 0.40)
 
 

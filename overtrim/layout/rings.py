@@ -17,10 +17,6 @@ class Ring:
         self.outer = outer
         self.net = net
 
-    @property
-    def width(self):
-        return RING_WIDTH
-
     def side_centre(self, side):
         x0, y0, x1, y1 = self.inner
         half = RING_WIDTH / 2
