@@ -9,28 +9,16 @@ from pathlib import Path
 
 import klayout.db as db
 
+from overtrim.layout.kit import LAYERS
+
 # ---------------------------------------------------------------------------
 # Layers and connectivity
 # ---------------------------------------------------------------------------
-LAYERS = {
-    "activ":   (1, 0),
-    "poly":    (5, 0),
-    "contact": (6, 0),
-    "metal1":  (8, 0),
-    "metal2":  (10, 0),
-    "psd":     (14, 0),
-    "via1":    (19, 0),
-    "via2":    (29, 0),
-    "metal3":  (30, 0),
-    "nwell":   (31, 0),
-}
-LABELS = {
-    "metal1": (8, 25),
-    "metal2": (10, 25),
-    "metal3": (30, 25),
-}
-STACK = ["metal1", "via1", "metal2", "via2", "metal3"]
-KINDS = {"pmos": "PMOS", "nmos": "NMOS"}
+DRAWN  = ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
+          "pSD", "NWell"]
+METALS = ["Metal1", "Metal2", "Metal3"]
+STACK  = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+KINDS  = {"pmos": "PMOS", "nmos": "NMOS"}
 
 
 class ExtractError(ValueError):
@@ -91,8 +79,8 @@ def _top_cell(layout, path, name):
 
 def _label_count(layout, top):
     count = 0
-    for pair in LABELS.values():
-        index = layout.find_layer(*pair)
+    for metal in METALS:
+        index = layout.find_layer(*LAYERS[f"{metal}.text"])
         if index is not None:
             count += db.Texts(top.begin_shapes_rec(index)).count()
     return count
@@ -139,14 +127,14 @@ def _gate_shapes(l2n, poly, device, gate_id):
 
 def _trace(layout, top):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    drawn = {name: l2n.make_layer(layout.layer(*pair), name) for name, pair in LAYERS.items()}
-    labels = {metal: l2n.make_text_layer(layout.layer(*pair), f"{metal}_label")
-              for metal, pair in LABELS.items()}
+    drawn = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in DRAWN}
+    labels = {metal: l2n.make_text_layer(layout.layer(*LAYERS[f"{metal}.text"]), f"{metal}_label")
+              for metal in METALS}
     substrate = l2n.make_layer("substrate")
 
-    gate = drawn["activ"] & drawn["poly"]
-    diffusion = drawn["activ"] - drawn["poly"]
-    well = drawn["activ"] & drawn["psd"] & drawn["nwell"]
+    gate = drawn["Activ"] & drawn["GatPoly"]
+    diffusion = drawn["Activ"] - drawn["GatPoly"]
+    well = drawn["Activ"] & drawn["pSD"] & drawn["NWell"]
     regions = {
         "pmos_gate":      gate & well,
         "nmos_gate":      gate - well,
@@ -161,19 +149,19 @@ def _trace(layout, top):
     # bulk has no drawn layer, so an empty one stands in.
     pmos = db.DeviceExtractorMOS4Transistor(KINDS["pmos"])
     l2n.extract_devices(pmos, {"SD": regions["pmos_diffusion"], "G": regions["pmos_gate"],
-                               "P": drawn["poly"], "W": drawn["nwell"], "tG": drawn["poly"]})
+                               "P": drawn["GatPoly"], "W": drawn["NWell"], "tG": drawn["GatPoly"]})
     nmos = db.DeviceExtractorMOS4Transistor(KINDS["nmos"])
     l2n.extract_devices(nmos, {"SD": regions["nmos_diffusion"], "G": regions["nmos_gate"],
-                               "P": drawn["poly"], "W": substrate, "tG": drawn["poly"]})
+                               "P": drawn["GatPoly"], "W": substrate, "tG": drawn["GatPoly"]})
 
     # Connectivity
-    conductors = [regions["pmos_diffusion"], regions["nmos_diffusion"], drawn["poly"],
-                  drawn["contact"], drawn["nwell"], substrate] + [drawn[name] for name in STACK]
+    conductors = [regions["pmos_diffusion"], regions["nmos_diffusion"], drawn["GatPoly"],
+                  drawn["Cont"], drawn["NWell"], substrate] + [drawn[name] for name in STACK]
     for region in conductors:
         l2n.connect(region)
-    for region in (regions["pmos_diffusion"], regions["nmos_diffusion"], drawn["poly"]):
-        l2n.connect(region, drawn["contact"])
-    l2n.connect(drawn["contact"], drawn["metal1"])
+    for region in (regions["pmos_diffusion"], regions["nmos_diffusion"], drawn["GatPoly"]):
+        l2n.connect(region, drawn["Cont"])
+    l2n.connect(drawn["Cont"], drawn["Metal1"])
     for lower, upper in zip(STACK, STACK[1:]):
         l2n.connect(drawn[lower], drawn[upper])
     for metal, text in labels.items():
@@ -181,9 +169,9 @@ def _trace(layout, top):
     l2n.extract_netlist()
 
     # Flat gate for the area balance
-    flat_gate = (db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["activ"])))
-                 & db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["poly"]))))
-    return l2n, drawn["poly"], flat_gate
+    flat_gate = (db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Activ"])))
+                 & db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["GatPoly"]))))
+    return l2n, drawn["GatPoly"], flat_gate
 
 
 def _net_name(device, terminal):
@@ -200,7 +188,7 @@ def extract(path, cell=None):
     top = _top_cell(layout, path, cell)
     if _label_count(layout, top) == 0:
         raise ExtractError(f"{path}: cell {top.name} has no labels on "
-                           + ", ".join(f"{a}/{b}" for a, b in LABELS.values()))
+                           + ", ".join("{}/{}".format(*LAYERS[f"{metal}.text"]) for metal in METALS))
 
     l2n, poly, flat_gate = _trace(layout, top)
     errors = [entry.message for entry in l2n.each_log_entry()
