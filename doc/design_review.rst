@@ -5,10 +5,11 @@ Design review findings
 1. Findings on the plan
 =======================
 
-The plan of the library was reviewed once before design work, and the
-findings R1 to R11 came out of it. Each is listed below with the fix taken
-into the plan, the test or run that must cover it and where that stands now.
-A finding whose part is not built yet points at its row of signoff/pending.
+The findings R1 to R11 are those of the Design review of the architecture
+(section 1), made on the plan before design work. Each is listed below with
+the fix taken into the plan, the test or run that must cover it and where
+that stands now. A finding whose part is not built yet points at its row of
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
