@@ -42,10 +42,8 @@ cells/%.spice: $(RECORD) $(SOURCES)
 # the end if pytest or any sign-off run failed.
 test: all
 	@status=0; \
-	$(PYTHON) -m pytest -q tests || status=1; \
-	for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 
 pytest: all

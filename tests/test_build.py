@@ -3,20 +3,16 @@
 # ============================================================================
 
 import json
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from klayout_run import build
 from overtrim import record
 
-ROOT    = Path(__file__).resolve().parents[1]
-RECORD  = ROOT / "designs" / "primitives.toml"
-SCRIPT  = ROOT / "overtrim" / "layout" / "build.py"
-KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+ROOT   = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "designs" / "primitives.toml"
 
 
 def toml_value(value):
@@ -36,16 +32,6 @@ def write_record(path, design):
         lines.extend(f"{key} = {toml_value(value)}" for key, value in entry.items())
         lines.append("")
     path.write_text("\n".join(lines))
-
-
-def build(design_path, cell, out):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT)
-    return subprocess.run([klayout, "-zz", "-r", str(SCRIPT), "-rd", f"design={design_path}",
-                           "-rd", f"cell={cell}", "-rd", f"out={out}"],
-                          cwd=ROOT, env=environment, capture_output=True, text=True,
-                          timeout=120)
 
 
 # ---------------------------------------------------------------------------

@@ -3,26 +3,20 @@
 # ============================================================================
 
 import math
-import os
 import random
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+import klayout_run
 from overtrim import primitives, record
 from overtrim.extract import ExtractError, extract
 from overtrim.primitives import DUMMY
 
 ROOT      = Path(__file__).resolve().parents[1]
 RECORD    = ROOT / "designs" / "primitives.toml"
-BUILD     = ROOT / "overtrim" / "layout" / "build.py"
-KLAYOUT   = os.environ.get("KLAYOUT") or "klayout"
-PDK_ROOT  = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
-KIT       = Path(os.environ.get("KLAYOUT_PATH") or PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout")
 TOLERANCE = 1e-3
 ONE_DBU   = 1.0
 SEED      = 2024
@@ -56,24 +50,16 @@ layout.write(out)
 # ---------------------------------------------------------------------------
 
 def run_klayout(script, **variables):
-    program = shutil.which(KLAYOUT)
-    assert program, f"{KLAYOUT} is not on PATH, so no layout can be drawn"
-    assert KIT.is_dir(), f"kit folder {KIT} is missing, so the SG13_dev PCells cannot load"
-    command = [program, "-zz", "-r", str(script)]
-    for name, value in variables.items():
-        command += ["-rd", f"{name}={value}"]
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT))
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True,
-                            text=True, timeout=120)
-    assert result.returncode == 0, f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}"
+    result = klayout_run.run(script, **variables)
+    assert result.returncode == 0, f"{script} failed:\n{result.stdout}{result.stderr}"
     out = Path(variables["out"])
-    assert out.is_file(), f"{' '.join(command)} wrote no {out}"
+    assert out.is_file(), f"{script} wrote no {out}"
     return out
 
 
 def draw_cell(folder, cell):
     out = folder / f"{cell}.gds"
-    return run_klayout(BUILD, design=RECORD, cell=cell, out=out)
+    return run_klayout(klayout_run.BUILD, design=RECORD, cell=cell, out=out)
 
 
 def sizes(cell):
