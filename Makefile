@@ -20,7 +20,7 @@ GDS        := $(PRIMITIVES:%=build/gds/%.gds)
 NETLISTS   := $(PRIMITIVES:%=cells/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages layout netlists tables size datasheet check check-layout check-resistors test pytest signoff clean
+.PHONY: all packages layout netlists tables size datasheet check check-layout check-layout-opamp check-resistors test pytest signoff clean
 
 all: packages layout netlists
 
@@ -36,7 +36,7 @@ packages:
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
 	@$(PYTHON) -c "import $(IMPORTS)"
 
-layout: $(GDS)
+layout: $(GDS) build/gds/opamp.gds
 
 netlists: $(NETLISTS) cells/opamp.spice
 
@@ -53,6 +53,12 @@ build/gds/%.gds: $(RECORD) $(SOURCES) | packages
 cells/%.spice: $(RECORD) $(SOURCES) | packages
 	$(PYTHON) -m overtrim.netlist $(RECORD) --out cells $*
 
+# The primitives record is written from the op-amp's and kept in git. It
+# depends on the op-amp record and its writer alone, so a planted fault in
+# a generator leaves it as committed.
+$(RECORD): designs/opamp.toml overtrim/opamp.py | packages
+	$(PYTHON) -m overtrim.opamp designs/opamp.toml --primitives $(RECORD)
+
 # ---------------------------------------------------------------------------
 # Op-amp
 # ---------------------------------------------------------------------------
@@ -67,31 +73,63 @@ size: | packages
 cells/opamp.spice: designs/opamp.toml $(SOURCES) | packages
 	$(PYTHON) -m overtrim.opamp designs/opamp.toml --out cells
 
+# The op-amp is assembled from the primitive arrays at its own sizes.
+build/gds/opamp.gds: designs/opamp.toml $(SOURCES) | packages
+	@mkdir -p $(@D)
+	@tmp=$$(mktemp -d) && \
+	echo "$(KLAYOUT) -zz -r overtrim/layout/build.py -rd design=designs/opamp.toml -rd cell=opamp -rd out=$@" && \
+	TMPDIR=$$tmp $(KLAYOUT) -zz -r overtrim/layout/build.py -rd design=designs/opamp.toml -rd cell=opamp -rd out=$@; \
+	status=$$?; rm -rf $$tmp; exit $$status
+
 # The datasheet's pre-layout column is read from signoff's own values of
-# every bench on the schematic, so no layout is needed.
+# every bench on the schematic, and its post-layout column from the same
+# benches on the netlist that signoff extracts from the layout. An unmet row
+# makes signoff sim exit non-zero, so both runs go on and the datasheet is
+# written with the row marked, and the target fails at the end. A run that
+# gave no value for a row leaves it out of values.csv, which the datasheet
+# refuses, and old values are removed first so that none is read again.
 BENCHES_OPAMP := loop loop_cm slew supply cmrr psrr noise
 DATASHEET_RUN := signoff sim signoff/opamp.toml $(BENCHES_OPAMP) --schematic --out build/datasheet
+EXTRACTED_RUN := signoff sim signoff/opamp.toml $(BENCHES_OPAMP) --out build/datasheet_extracted
+PICTURE       := doc/opamp_layout.png
 
-datasheet: netlists
-	$(DATASHEET_RUN)
+$(PICTURE): build/gds/opamp.gds overtrim/picture.py | packages
+	$(PYTHON) -m overtrim.picture $< $@
+
+datasheet: netlists $(PICTURE)
+	@rm -f build/datasheet/spec/values.csv build/datasheet_extracted/spec/values.csv
+	@status=0; \
+	echo "$(DATASHEET_RUN)"; $(DATASHEET_RUN) || status=1; \
+	echo "$(EXTRACTED_RUN)"; $(EXTRACTED_RUN) || status=1; \
 	$(PYTHON) -m overtrim.datasheet signoff/opamp.toml build/datasheet/spec/values.csv \
-	  --command "$(DATASHEET_RUN)" --out doc/opamp.rst
+	  --command "$(DATASHEET_RUN)" \
+	  --extracted build/datasheet_extracted/spec/values.csv \
+	  --extracted-command "$(EXTRACTED_RUN)" \
+	  --layout build/gds/opamp.gds --picture $(PICTURE) --out doc/opamp.rst || exit 1; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Own checks
 # ---------------------------------------------------------------------------
 # Guard rings and pair centroids on the GDS, and rppd sizes on the netlists
-# that signoff extracts, because LVS does not compare resistor bodies.
+# that signoff extracts, because LVS does not compare resistor bodies. The
+# record names the checks: the op-amp's adds the bias array's centroids.
 EXTRACTED := $(PRIMITIVES:%=build/extracted/%.spice)
 
 check: check-layout check-resistors
 
 check-layout: all
 	$(PYTHON) -m overtrim.checks.layout $(RECORD) $(GDS)
+	$(PYTHON) -m overtrim.checks.layout designs/opamp.toml build/gds/opamp.gds
+
+check-layout-opamp: build/gds/opamp.gds
+	$(PYTHON) -m overtrim.checks.layout designs/opamp.toml build/gds/opamp.gds
 
 check-resistors: all
 	$(SIGNOFF) extract signoff/primitives.toml $(PRIMITIVES)
 	$(PYTHON) -m overtrim.checks.resistors $(RECORD) $(EXTRACTED)
+	$(SIGNOFF) extract signoff/opamp.toml opamp
+	$(PYTHON) -m overtrim.checks.resistors designs/opamp.toml build/extracted/opamp.spice
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

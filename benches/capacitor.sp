@@ -14,6 +14,9 @@ VT1  t1 0 0
 XDUT t0 t1 b 0 cc_array
 
 .control
+* one thread a run, as signoff runs the decks side by side
+set num_threads=1
+
 ac lin 1 1meg 1meg
 let c0_pf = mag(i(vt0)) / (2 * pi * 1meg) * 1e12
 let c1_pf = mag(i(vt1)) / (2 * pi * 1meg) * 1e12

@@ -21,17 +21,45 @@ VPROBE inn out dc 0 ac 1
 IPROBE 0 inn dc 0 ac 0
 
 * start near the follower's operating point, because ngspice finds a
-* false one at some temperature and supply ends without it
-.nodeset v(out)=1.2 v(xdut.x1)=0.95 v(xdut.cz)=0.95 v(xdut.da)=0.95
+* false one at some temperature and supply ends without it. RZ1 is set
+* too, or the first Newton step meets a singular matrix inside the
+* rppd. TAIL is left free, because at the default reltol a start on it
+* moved the figures at ff by up to 2 %.
+.nodeset v(out)=1.2 v(xdut.x1)=0.95 v(xdut.rz1)=0.95 v(xdut.cz)=0.95 v(xdut.da)=0.95
 
 .control
+* one thread a run, as signoff runs the decks side by side
+set num_threads=1
+
+* nets of the block, VSS being ground
+set nets = ( vdd inp inn out ibias xdut.da xdut.x1 xdut.tail xdut.cz xdut.rz1 )
+
 * operating point
 op
 let out_v = v(out)
 let expected_v = v(inp)
 
+* OUT at its level
+let true_point = abs(out_v - expected_v) lt 10m
+if true_point eq 0
+  echo false operating point with OUT at $&out_v V instead of $&expected_v V
+end
+
+* every net of the block within 0.1 V of the rails
+let low_v = -0.1
+let high_v = v(vdd) + 0.1
+foreach net $nets
+  * a net missing from the plot keeps this value, so it fails too
+  let net_v = 1e30
+  let net_v = v($net)
+  if not (net_v ge low_v and net_v le high_v)
+    echo false operating point with $net at $&net_v V outside $&low_v V to $&high_v V
+    let true_point = 0
+  end
+end
+
 * no figures from a false operating point
-if abs(out_v - expected_v) lt 10m
+if true_point
   * voltage injection
   ac dec 50 1 10g
   set voltage_run = $curplot
@@ -59,8 +87,6 @@ if abs(out_v - expected_v) lt 10m
   let ugf_mhz = crossing_hz / 1e6
   let pm_deg = 180 + crossing_deg
   print gain_db ugf_mhz pm_deg
-else
-  echo false operating point with OUT at $&out_v V instead of $&expected_v V
 end
 .endc
 

@@ -12,6 +12,9 @@ EHOLD hold 0 d0 0 1
 VOUT  hold d1 0
 
 .control
+* one thread a run, as signoff runs the decks side by side
+set num_threads=1
+
 op
 let drawn = 1
 let i_in_ua = i(vin) * 1e6

@@ -16,6 +16,9 @@ VDA da 0 0.8
 VDB db 0 0.8
 
 .control
+* one thread a run, as signoff runs the decks side by side
+set num_threads=1
+
 dc vdm -10m 10m 20u
 let imbalance = i(vda) - i(vdb)
 meas dc vos when imbalance=0

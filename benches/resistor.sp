@@ -13,6 +13,9 @@ VR2  r2 0 1.0
 XDUT r0 r1 r2 0 rz_array
 
 .control
+* one thread a run, as signoff runs the decks side by side
+set num_threads=1
+
 op
 let r0_ohm = (v(r0) - v(r1)) / 50u
 let r1_ohm = (v(r1) - v(r2)) / 50u

@@ -15,18 +15,48 @@ XDUT vdd 0 inp out out ibias opamp
 CL   out 0 5p
 
 * start near the follower's operating point, because ngspice finds a
-* false one at some temperature and supply ends without it
-.nodeset v(out)=0.5 v(xdut.x1)=0.95 v(xdut.cz)=0.95 v(xdut.da)=0.95
+* false one at some temperature and supply ends without it. RZ1 is set
+* too, or the first Newton step meets a singular matrix inside the
+* rppd. TAIL is left free, because at the default reltol a start on it
+* moved the figures at ff by up to 2 %.
+.nodeset v(out)=0.5 v(xdut.x1)=0.95 v(xdut.rz1)=0.95 v(xdut.cz)=0.95 v(xdut.da)=0.95
 
 .control
+* one thread a run, as signoff runs the decks side by side
+set num_threads=1
+
+* nets of the block, VSS being ground
+set nets = ( vdd inp out ibias xdut.da xdut.x1 xdut.tail xdut.cz xdut.rz1 )
+
 * operating point
 op
 let out_v = v(out)
 let expected_v = v(inp)
 
+* OUT at its level
+let true_point = abs(out_v - expected_v) lt 10m
+if true_point eq 0
+  echo false operating point with OUT at $&out_v V instead of $&expected_v V
+end
+
+* every net of the block within 0.1 V of the rails
+let low_v = -0.1
+let high_v = v(vdd) + 0.1
+foreach net $nets
+  * a net missing from the plot keeps this value, so it fails too
+  let net_v = 1e30
+  let net_v = v($net)
+  if not (net_v ge low_v and net_v le high_v)
+    echo false operating point with $net at $&net_v V outside $&low_v V to $&high_v V
+    let true_point = 0
+  end
+end
+
 * no figures from a false operating point
-if abs(out_v - expected_v) lt 10m
-  tran 0.5n 2.5u 0 1n
+if true_point
+  * a 2 ns step limit reads the edges within 0.2 % of 1 ns on the extracted
+  * netlist and takes half the time
+  tran 0.5n 2.5u 0 2n
 
   * settled levels
   meas tran start_v find v(out) at=0.19u
@@ -48,8 +78,6 @@ if abs(out_v - expected_v) lt 10m
   let fall_vus = 0.8 * fall_swing / fall_s / 1e6
 
   print rise_vus fall_vus
-else
-  echo false operating point with OUT at $&out_v V instead of $&expected_v V
 end
 .endc
 

@@ -6,8 +6,9 @@ Design review findings
 =======================
 
 The findings R1 to R11 are those of the Design review of the architecture
-(section 1), made on the plan before design work, and R12 to R14 come from
-its review of the change (section 3). Each is listed below with
+(section 1), made on the plan before design work, R12 to R14 come from
+its review of the change (section 3), and R22 from its review of the
+layout, search and guard changes (section 4). Each is listed below with
 the fix taken into the plan, the test or run that must cover it and where
 that stands now. A finding whose part is not built yet points at its row of
 signoff/pending.
@@ -35,8 +36,10 @@ signoff/pending.
        so the mirror pole is among its poles
        (tests/test_sizing.py, test_load_mirror_pole_is_in_the_model). On
        the schematic the loop crosses at 23.4 MHz or more and keeps
-       61.9 deg or more at every corner and crossing (``signoff run
-       signoff/opamp.toml``). The extracted op-amp does not exist yet.
+       61.9 deg or more at every corner and crossing (``make
+       datasheet``). On the extracted op-amp it crosses at 22.8 MHz or
+       more and keeps 58.4 deg or more at every corner and crossing
+       (``signoff run signoff/opamp.toml`` on 2026-12-25).
    * - R2
      - The budget took GBW as gm1/(2 pi Cc), but the row judges the loop's
        unity crossing, about 0.7 of it.
@@ -66,9 +69,17 @@ signoff/pending.
      - Rz = (Cc + CL)(Cc + C1)/(gm6 Cc^2), C1 from the extracted netlist.
      - first-cut Rz against a pole-zero fit of the loop bench
      - The first cut takes Rz from this formula with C1 from the tables
-       (1598 Ohm at tt, one segment of 1/6.08 um). The formula is tested
-       against a figure worked out in the test. No pole-zero fit of the
-       loop bench was run.
+       (1598 Ohm at tt, two segments of 1/3.04 um). ``python3 -m
+       overtrim.rz designs/opamp.toml build/extracted/opamp.spice
+       --poles`` adds the extracted X1 wiring (118 fF, coupling counted
+       as to ground) to the 268 fF of devices and asks 1702 Ohm, which the
+       drawn segments measure with their end terms, so the record stays.
+       A vector fit of the extracted loop gain at tt (order 8) puts the
+       Rz zero at 64.2 MHz, 8 % below a complex pair of poles at
+       69.9 MHz; the zero sits on the pole at 1430 Ohm, and the phase
+       margin grows with Rz over 2.43 um to 3.80 um. tests/test_rz.py
+       holds the fit to known poles and zeros within 1 % and tells a
+       zero on the pole from one at twice it.
    * - R5
      - A trim unit sigma of Iu/4 leaves a quarter of dies non-monotonic at
        the code 15 to 16 transition.
@@ -115,7 +126,11 @@ signoff/pending.
        netlist, so that fault is caught by lvs:rz_array. LVS drops the
        shorted dummies, and rppd_dummy_length (a dummy drawn 10 % long) is
        caught by the own check alone ("rppd X2 between VSS and VSS: l =
-       3.74 um, record 3.4 um").
+       3.74 um, record 3.4 um"). On the op-amp, ``make check-resistors``
+       also reads the netlist of ``signoff extract signoff/opamp.toml
+       opamp`` and finds its 4 rppd (X1 to RZ1, RZ1 to CZ and 2 dummies)
+       equal to designs/opamp.toml, and the planted fault rz_open (the wire
+       from Rz to Cc left out) is caught by lvs:opamp in ``signoff run signoff/opamp.toml`` on 2026-12-25.
    * - R9
      - A pair drawn A A B B in every row cancels its own centroid error
        once the rows are mirrored, so a centroid check passes it.
@@ -203,6 +218,23 @@ signoff/pending.
        and temperature ends (21 points per device and end, ngspice
        operating points). The least are 339 mV (M1, ss, 0.2 V), 322 mV
        (M2, ss, 0.2 V) and 228 mV (M5, ss, -40 C, 3.0 V, VDD - 1.4 V).
+   * - R22
+     - With the primitive cells drawn at the op-amp's sizes, a single Rz
+       segment leaves the resistor bench no ratio to read, and the 1:5:53
+       mirror leaves the mirror bench no node for M7.
+     - low
+     - Rz drawn as at least two series segments; the mirror bench reads
+       every output of the array.
+     - resistor_ratio_sigma and mirror rows in the primitives sign-off
+     - designs/primitives.toml is written from designs/opamp.toml by
+       ``python3 -m overtrim.opamp designs/opamp.toml --primitives
+       designs/primitives.toml``, and the first cut takes two segments at
+       least (two of 1/3.04 um). ``signoff run signoff/primitives.toml``
+       ended in SIGNOFF PASS with the pair at 20 fingers of 6.8/1 um a
+       device, the bias mirror 1:5:53 in five rows and rz_array as two
+       segments: resistor_ratio_sigma 1.42 %, mirror_ratio_sigma 0.670 %
+       (the output further from its ratio in each sample), and
+       mirror_ratio_error at most 6.6e-9 % over D1 and D2.
 
 2. Cases from a second reading
 ==============================
@@ -248,7 +280,10 @@ for S1 as well.
        ends of the five corners at -40 C and 125 C, 3.0 V and 3.6 V (40
        values each), with at least 85.9 dB (ff_wcs, 125 C, 3.0 V, 0.2 V),
        23.3 MHz (ss, 125 C, 3.0 V, VDD - 1.4 V) and 61.7 deg (ss_bcs,
-       125 C, 3.0 V, 0.2 V). The rows after layout are open.
+       125 C, 3.0 V, 0.2 V). On the extracted op-amp (``signoff run signoff/opamp.toml`` on 2026-12-25)
+       they hold with at least 85.8 dB (ff_wcs, 125 C, 3.0 V), 22.7 MHz
+       (ss, 125 C, 3.0 V, VDD - 1.4 V) and 58.3 deg (ss_bcs, 125 C,
+       3.0 V).
    * - S2
      - The crossing study runs only the shortest bench of each block, which
        for the op-amp is the supply bench, so the phase margin and the
@@ -262,5 +297,10 @@ for S1 as well.
        values each). The least are 87.5 dB of gain (ff_wcs, 125 C,
        3.6 V), 23.4 MHz (ss, 125 C, 3.0 V), 61.9 deg (ss_bcs, 125 C,
        3.0 V), 23.7 V/us rising and 27.2 V/us falling, and the greatest
-       supply current 0.594 mA. The extracted op-amp does not exist yet
-       (unbuilt:study:crossings).
+       supply current 0.594 mA. Since the layout exists they are judged
+       on the extracted netlist in every CI run; ``signoff run signoff/opamp.toml`` on 2026-12-25 read
+       at least 87.3 dB (ff_wcs, 125 C, 3.6 V), 22.8 MHz (ss, 125 C,
+       3.0 V), 58.4 deg (ss_bcs, 125 C, 3.0 V), 22.7 V/us rising and
+       25.9 V/us falling (ss, 125 C, 3.0 V), and at most 0.597 mA (ff,
+       -40 C, 3.6 V). The trim bench is not built, so its crossings stay
+       open (unbuilt:study:crossings).

@@ -46,6 +46,48 @@ class Transistor:
         return (self.centroid[0] * self.dbu, self.centroid[1] * self.dbu)
 
 
+@dataclass(frozen=True)
+class Unit:
+    """The fingers of one device, drawn on one Activ island."""
+    kind:    str
+    gate:    str
+    nets:    tuple
+    fingers: tuple
+
+    @property
+    def w(self):
+        return sum(finger.w for finger in self.fingers)
+
+    @property
+    def l(self):
+        return self.fingers[0].l
+
+    @property
+    def ng(self):
+        return len(self.fingers)
+
+    @property
+    def finger_w(self):
+        return min(finger.w for finger in self.fingers)
+
+    @property
+    def dbu(self):
+        return self.fingers[0].dbu
+
+    @property
+    def area(self):
+        return sum(finger.area for finger in self.fingers)
+
+    @property
+    def centroid(self):
+        return centroid(self.fingers)
+
+    @property
+    def centroid_um(self):
+        x, y = self.centroid
+        return (x * self.dbu, y * self.dbu)
+
+
 @dataclass
 class Trace:
     """A traced top cell: the layout, its netlist extraction and its transistors."""
@@ -213,8 +255,9 @@ def trace(path, cell=None, flat=False, gate_labels=True):
 
     With flat set the cell is flattened first, so that every net probed on a
     drawn layer is a net of the top circuit with its label. Without
-    gate_labels a gate on an unlabelled net is kept with gate "" instead of
-    stopping the trace.
+    gate_labels a gate on an unlabelled net is kept under the net's
+    extracted name ($N, as for sources and drains) instead of stopping the
+    trace.
     """
     path = Path(path)
     layout = _read(path)
@@ -250,6 +293,8 @@ def trace(path, cell=None, flat=False, gate_labels=True):
         if gate_labels and not gate_name:
             raise ExtractError(f"{path}: {device_class.name} {device.expanded_name()} at "
                                f"({where.x:g}, {where.y:g}) um has a gate net without a label")
+        if not gate_name:
+            gate_name = _net_name(device, terminals["G"])
 
         polygons = _gate_shapes(l2n, drawn["GatPoly"], device, terminals["G"])
         if not polygons:
@@ -272,9 +317,8 @@ def trace(path, cell=None, flat=False, gate_labels=True):
     return Trace(path, layout, top, l2n, drawn, transistors)
 
 
-def extract(path, cell=None):
-    """Transistors of the top cell (or the named cell) of a GDS file."""
-    traced = trace(path, cell)
+def covered(traced):
+    """Refuse a trace whose devices miss drawn gate area or hold none at all."""
     top, dbu, transistors = traced.top, traced.dbu, traced.transistors
     if not transistors:
         raise ExtractError(f"{traced.path}: cell {top.name} holds no transistors")
@@ -287,6 +331,51 @@ def extract(path, cell=None):
         raise ExtractError(f"{traced.path}: devices of {top.name} cover {found_area * dbu ** 2:.4f} um2 "
                            f"of {drawn_area * dbu ** 2:.4f} um2 of drawn gate")
     return transistors
+
+
+def extract(path, cell=None, gate_labels=True):
+    """Transistors of the top cell (or the named cell) of a GDS file."""
+    return covered(trace(path, cell, gate_labels=gate_labels))
+
+
+# ---------------------------------------------------------------------------
+# Units
+# ---------------------------------------------------------------------------
+
+def units(traced):
+    """Transistors grouped by the Activ island under their gates, left to right, top row first.
+
+    A unit of ng fingers is one island, so its fingers come out of the
+    extraction as ng devices that share a gate net and alternate source and
+    drain. An island whose gates sit on two nets, or whose fingers differ in
+    kind or length, is refused.
+    """
+    islands = list(traced.region("Activ").each())
+    found = {}
+    for item in traced.transistors:
+        point = db.Point(round(item.centroid[0]), round(item.centroid[1]))
+        index = next((k for k, island in enumerate(islands) if island.inside(point)), None)
+        if index is None:
+            x, y = item.centroid_um
+            raise ExtractError(f"{traced.path}: {item.kind} {item.name} at ({x:.3f}, {y:.3f}) um "
+                               "has no Activ under its gate")
+        found.setdefault(index, []).append(item)
+
+    grouped = []
+    for fingers in found.values():
+        first = fingers[0]
+        x, y = centroid(fingers)
+        where = f"({x * first.dbu:.3f}, {y * first.dbu:.3f}) um"
+        for figure in ("gate", "kind", "l"):
+            values = {getattr(finger, figure) for finger in fingers}
+            if len(values) > 1:
+                shown = ", ".join(sorted(str(value) for value in values))
+                raise ExtractError(f"{traced.path}: the unit at {where} has fingers of "
+                                   f"{figure} {shown}")
+        nets = sorted({net for finger in fingers for net in (finger.source, finger.drain)})
+        ordered = tuple(sorted(fingers, key=lambda finger: finger.centroid[0]))
+        grouped.append(Unit(first.kind, first.gate, tuple(nets), ordered))
+    return sorted(grouped, key=lambda unit: (-unit.centroid[1], unit.centroid[0]))
 
 
 # ---------------------------------------------------------------------------

@@ -151,7 +151,88 @@ def abba_pair(cell, entry):
 # Ratioed mirror array
 # ---------------------------------------------------------------------------
 
-MIRROR_KEYS = {"primitive", "type", "unit_w", "unit_l", "unit_fingers", "ratios"}
+MIRROR_KEYS = {"primitive", "type", "unit_w", "unit_l", "unit_fingers", "ratios", "rows"}
+
+# A row of units is about three unit pitches tall, so a step between rows
+# counts three times a step along a row when slots are ranked by distance.
+ROW_WEIGHT = 3
+
+
+def fold(ratios, rows):
+    """Slots of an array folded into rows, each device placed point-symmetrically.
+
+    Every device takes pairs of slots mirrored through the array's centre, so
+    its centroid sits on the centre. An odd count leaves one unit over: the
+    smallest such device takes the centre slot, the next ones share mirrored
+    slots beside it, and a last one left alone, the largest, takes a row end
+    whose mirrored slot becomes a filler. Fillers (None) square the grid and
+    sit at row ends only, because a dummy is tied off outwards along its row.
+    """
+    total = sum(ratios)
+    columns = -(-total // rows)
+
+    # a centre slot exists exactly when some device has an odd count to put there
+    odd_counts = any(count % 2 for count in ratios)
+    if rows % 2 and (columns % 2 == 0) == odd_counts:
+        columns += 1
+    grid = [[None] * columns for _ in range(rows)]
+    left = list(ratios)
+    taken = set()
+
+    def mirror(slot):
+        return rows - 1 - slot[0], columns - 1 - slot[1]
+
+    def distance(slot):
+        return (abs(2 * slot[0] - rows + 1) * ROW_WEIGHT + abs(2 * slot[1] - columns + 1),
+                slot[0], slot[1])
+
+    def take(slot, device):
+        grid[slot[0]][slot[1]] = device
+        taken.add(slot)
+        if device is not None:
+            left[device] -= 1
+
+    slots = sorted(((row, column) for row in range(rows) for column in range(columns)), key=distance)
+    ends = sorted(((row, 0) for row in range(rows) if (row, 0) != mirror((row, 0))), key=distance)
+    centre = slots[0] if slots[0] == mirror(slots[0]) else None
+
+    # odd units: the centre, then mirrored slots shared by two devices
+    odd = sorted((k for k, count in enumerate(ratios) if count % 2), key=lambda k: (ratios[k], k))
+    if centre is not None and odd:
+        take(centre, odd.pop(0))
+    while len(odd) > 1:
+        slot = next(slot for slot in slots if slot not in taken and slot != mirror(slot))
+        take(slot, odd.pop(0))
+        take(mirror(slot), odd.pop(0))
+    if odd:
+        slot = next(slot for slot in ends if slot not in taken and mirror(slot) not in taken)
+        take(slot, odd.pop())
+        take(mirror(slot), None)
+
+    # fillers at the row ends, furthest rows first, in mirrored pairs
+    spare = rows * columns - total - sum(1 for slot in taken if grid[slot[0]][slot[1]] is None)
+    for slot in reversed(ends):
+        if spare < 2:
+            break
+        if slot in taken or mirror(slot) in taken:
+            continue
+        take(slot, None)
+        take(mirror(slot), None)
+        spare -= 2
+    if spare:
+        raise ValueError(f"fold of {ratios} into {rows} rows leaves {spare} fillers off the row ends")
+
+    # even remainder in mirrored pairs, spread from the centre outwards
+    for slot in slots:
+        if slot in taken:
+            continue
+        device = max((k for k in range(len(left)) if left[k] >= 2),
+                     key=lambda k: (left[k] / ratios[k], -ratios[k], -k))
+        take(slot, device)
+        take(mirror(slot), device)
+    if any(left):
+        raise ValueError(f"fold of {ratios} into {rows} rows left units {left}")
+    return grid
 
 
 def interdigitate(ratios):
@@ -207,13 +288,22 @@ def mirror_array(cell, entry):
         if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
             _fail(cell, "ratios", ratios, f"ratio {ratio!r} is not a positive integer")
 
+    rows = entry.get("rows", 1)
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
+        _fail(cell, "rows", rows, "must be a positive integer")
+    if rows > sum(ratios):
+        _fail(cell, "rows", rows, f"more rows than the {sum(ratios)} units")
+
     rail = RAILS[kind]
     names = [f"D{k}" for k in range(len(ratios))]
     nets = {name: {"d": name, "g": "D0", "s": rail, "b": rail} for name in names}
     nets[DUMMY] = {"d": rail, "g": rail, "s": rail, "b": rail}
-    slots = [names[k] for k in interdigitate(ratios)]
+    if rows == 1:
+        grid = [[names[k] for k in interdigitate(ratios)]]
+    else:
+        grid = [[DUMMY if k is None else names[k] for k in row] for row in fold(ratios, rows)]
     return Plan(cell, "mirror_array", kind, finger_w, unit_l, fingers,
-                names + [rail], nets, [[DUMMY] + slots + [DUMMY]])
+                names + [rail], nets, [[DUMMY] + row + [DUMMY] for row in grid])
 
 
 # ---------------------------------------------------------------------------

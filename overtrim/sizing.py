@@ -44,6 +44,10 @@ CC_UNITS        = 16
 RZ_W            = 1.0
 RZ_MAX_L        = 12.0
 
+# Rz is drawn as two segments at least, so the resistor bench of its cell
+# has a ratio of segments to read.
+RZ_LEAST_SEGMENTS = 2
+
 # Drain and source junctions are not in the tables. The estimate comes from
 # the cjd operating-point value of a 10 um HV device at ng = 2 (1.3 fF).
 JUNCTION_F_PER_UM = 0.13e-15
@@ -359,7 +363,7 @@ def size_for(driver_l, cc, probe, log):
     gm1 = 2 * math.pi * UGF_SS * cc["ss"]
     aim = UGF_SS * MODEL_ALLOWANCE
     units7 = None
-    rz_l, rz_segments = RZ_MAX_L, 1
+    rz_l, rz_segments = RZ_MAX_L, RZ_LEAST_SEGMENTS
     for attempt in range(10):
         id_w1 = tables.load(MODELS["pmos"]).at(slow.process, slow.temp, PAIR_L, 1.2,
                                               gm_id=gm1 / i1)["id_w"]
@@ -378,7 +382,7 @@ def size_for(driver_l, cc, probe, log):
         c1 = values["m6"]["cgg"] + values["m2"]["cj"] + values["m4"]["cj"]
         rz = rz_formula(values["m6"]["gm"], cc["tt"], c1)
         segment_r = probe[typical][1]
-        rz_segments = max(1, math.ceil(rz / segment_r))
+        rz_segments = max(RZ_LEAST_SEGMENTS, math.ceil(rz / segment_r))
         rz_l = _snap(RZ_MAX_L * rz / (rz_segments * segment_r))
         design = design_from(w1, units7, driver_l, rz_l, rz_segments)
 
@@ -537,8 +541,9 @@ def least_margin(margins):
 
 
 def _scaled(passive, rz_l):
-    # The segment resistance was measured at RZ_MAX_L; its end terms are small
-    # against the body at these lengths, so it scales with length.
+    # The segment resistance was measured at RZ_MAX_L and is scaled with
+    # length. The rppd end terms (about 70 Ohm a segment) do not scale, so a
+    # 3 um segment reads about 6 % above this in ngspice.
     unit_c, segment_r = passive
     return unit_c, segment_r * rz_l / RZ_MAX_L
 

@@ -8,7 +8,9 @@ import functools
 import gzip
 import itertools
 import math
+import struct
 import sys
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -179,6 +181,20 @@ def _rows(device, process, temp, result):
                 yield "\t".join(fields)
 
 
+# Python 3.11's gzip.compress writes OS byte 3 and 3.13's writes 255. The
+# header is written here instead (mtime 0, no file name, OS 255 for unknown),
+# so the table bytes do not depend on the Python version.
+GZIP_HEADER = struct.pack("<2sBBIBB", b"\x1f\x8b", 8, 0, 0, 2, 255)
+
+
+def gzip_bytes(text):
+    """One gzip member of text whose bytes depend on zlib alone."""
+    deflate = zlib.compressobj(9, zlib.DEFLATED, -zlib.MAX_WBITS, 8, zlib.Z_DEFAULT_STRATEGY)
+    body = deflate.compress(text) + deflate.flush()
+    trailer = struct.pack("<II", zlib.crc32(text), len(text) & 0xFFFFFFFF)
+    return GZIP_HEADER + body + trailer
+
+
 def build(out="tables", work="build/tables", kit=KIT):
     """Run the 18 sweep decks and write one gzip'd table per device."""
     _check_kit(kit)
@@ -195,8 +211,7 @@ def build(out="tables", work="build/tables", kit=KIT):
         for process in PROCESSES:
             for temp in TEMPS:
                 lines += _rows(device, process, temp, results[device, process, temp])
-        # mtime 0 and no file name in the gzip header, so a rebuild gives the same bytes
-        data = gzip.compress(("\n".join(lines) + "\n").encode("ascii"), compresslevel=9, mtime=0)
+        data = gzip_bytes(("\n".join(lines) + "\n").encode("ascii"))
         target = Path(out) / f"{device}.tsv.gz"
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_bytes(data)

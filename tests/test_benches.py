@@ -10,20 +10,21 @@ from pathlib import Path
 
 import pytest
 
+from overtrim import spice
+
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "signoff/primitives.toml"
 CELLS   = ["pair_p", "mirror_n", "mirror_p", "cc_array", "rz_array"]
 SAMPLES = ["tt_sample_1", "tt_sample_2"]
-FIGURES = ["i_in_ua", "i_out_ua", "ratio_error_pct"]
 
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
-# drawn ratio, reference current in uA
+# drawn ratio of each output, reference current in uA, output current names
 
 BENCHES = {
-    "mirror":      (5, 10.0),
-    "mirror_load": (1, 25.0),
+    "mirror":      ((5, 53), 10.0, ["i_out1_ua", "i_out2_ua"]),
+    "mirror_load": ((1,),    25.0, ["i_out_ua"]),
 }
 
 TOLERANCE_PCT = 1e-6
@@ -53,18 +54,26 @@ def simulate(bench):
     return started
 
 
-def figures(log, started, names=FIGURES):
-    assert log.is_file(), f"no run log at {log}"
-    assert log.stat().st_mtime >= started - 1, f"{log} was not written by this run"
+def printed(text, names):
+    """Every value printed under each name, in order."""
     found = {}
-    for line in log.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
         if match and match.group(1) in names:
-            assert match.group(1) not in found, f"{match.group(1)} printed twice in {log}"
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    assert not missing, f"{log} lacks {', '.join(missing)}"
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
     return found
+
+
+def figures(log, started, names, twice=()):
+    """Values of names printed once each, and lists of the names in twice."""
+    assert log.is_file(), f"no run log at {log}"
+    assert log.stat().st_mtime >= started - 1, f"{log} was not written by this run"
+    found = printed(log.read_text(errors="replace"), [*names, *twice])
+    missing = [name for name in [*names, *twice] if name not in found]
+    assert not missing, f"{log} lacks {', '.join(missing)}"
+    for name in names:
+        assert len(found[name]) == 1, f"{name} printed {len(found[name])} times in {log}"
+    return {name: values if name in twice else values[0] for name, values in found.items()}
 
 
 # ---------------------------------------------------------------------------
@@ -72,26 +81,67 @@ def figures(log, started, names=FIGURES):
 # ---------------------------------------------------------------------------
 # Sample 1 of the mirror bench lands near 0.01 %, where a swapped ratio sense
 # differs by less than the tolerance, so every sample is checked and the
-# largest error must clear the floor.
+# largest error must clear the floor. ratio_error_pct is printed once for
+# each output, in the order of the outputs.
 
 @pytest.mark.parametrize("bench", list(BENCHES))
 def test_ratio_error_from_currents(layouts, bench):
-    drawn, reference = BENCHES[bench]
+    drawn, reference, outputs = BENCHES[bench]
     started = simulate(bench)
     runs = ROOT / "build" / "signoff" / f"primitives.sim.{bench}" / "spec" / bench
 
     errors = []
     for sample in SAMPLES:
-        values = figures(runs / sample / "run.log", started)
-        i_in, i_out = values["i_in_ua"], values["i_out_ua"]
+        values = figures(runs / sample / "run.log", started, ["i_in_ua", *outputs, "ratio_pct"],
+                         twice=["ratio_error_pct"])
+        i_in = values["i_in_ua"]
         assert i_in == pytest.approx(reference, rel=1e-6), sample
-        assert i_out == pytest.approx(drawn * reference, rel=CURRENT_SPAN), sample
+        assert len(values["ratio_error_pct"]) == len(outputs), sample
 
-        expected = abs(100 * i_out / (drawn * i_in) - 100)
-        assert abs(values["ratio_error_pct"] - expected) <= TOLERANCE_PCT, sample
-        errors.append(values["ratio_error_pct"])
+        ratios = []
+        for name, ratio, error in zip(outputs, drawn, values["ratio_error_pct"]):
+            assert values[name] == pytest.approx(ratio * reference, rel=CURRENT_SPAN), sample
+            ratios.append(100 * values[name] / (ratio * i_in))
+            assert abs(error - abs(ratios[-1] - 100)) <= TOLERANCE_PCT, (sample, name)
+            errors.append(error)
+
+        worst = max(ratios, key=lambda value: abs(value - 100))
+        assert abs(values["ratio_pct"] - worst) <= TOLERANCE_PCT, sample
 
     assert max(errors) >= FLOOR_PCT, errors
+
+
+# ---------------------------------------------------------------------------
+# Printing of the mirror bench
+# ---------------------------------------------------------------------------
+# The bench's own control block is run on a stand-in mirror_p of current
+# sources, so each output's error is set here. ratio_pct must take the
+# output further from its drawn ratio, whichever output that is.
+
+STAND_IN = """
+.subckt mirror_p D0 D1 D2 VDD
+RD0 VDD D0 100k
+ID1 VDD D1 {one}
+ID2 VDD D2 {two}
+.ends mirror_p
+"""
+
+
+def stand_in_run(tmp_path, first_pct, second_pct):
+    deck = (ROOT / "benches" / "mirror.sp").read_text().replace("{vdd}", "3.3")
+    cell = STAND_IN.replace("{one}", f"{5 * 10e-6 * (1 + first_pct / 100):.9g}")
+    cell = cell.replace("{two}", f"{53 * 10e-6 * (1 + second_pct / 100):.9g}")
+    deck = deck.replace("\n.end\n", cell + "\n.end\n")
+    result = spice.run(deck, tmp_path / "stand_in")
+    return printed(result.log.read_text(), ["ratio_error_pct", "ratio_pct"])
+
+
+@pytest.mark.parametrize("first, second, worst", [(2.0, -1.0, 102.0), (-1.0, 2.0, 102.0),
+                                                  (0.5, -3.0, 97.0), (-3.0, 0.5, 97.0)])
+def test_mirror_prints_every_output_and_the_worst_ratio(tmp_path, first, second, worst):
+    values = stand_in_run(tmp_path, first, second)
+    assert values["ratio_error_pct"] == pytest.approx([abs(first), abs(second)], abs=1e-6)
+    assert values["ratio_pct"] == pytest.approx([worst], abs=1e-6)
 
 
 # ---------------------------------------------------------------------------
@@ -99,12 +149,12 @@ def test_ratio_error_from_currents(layouts, bench):
 # ---------------------------------------------------------------------------
 # cap_cmim is 1.5 fF/um2 at tt (cornerCAP), so a half of cc_array holds
 # 8 x 64 um2 x 1.5 fF/um2 = 0.768 pF before fringe and wiring. An rppd
-# segment of 1/3.4 um is 260 Ohm/sq x 3.4/1.006 + 2 x 35 Ohm = 948.7 Ohm
+# segment of 1/3.04 um is 260 Ohm/sq x 3.04/1.006 + 2 x 35 Ohm = 855.7 Ohm
 # (cornerRES sheet, 6 nm of width growth and the 35 Ohm um end term of the
 # model). A factor of 2 or a ratio taken upside down shows against both.
 
 HALF_PF       = 8 * 64 * 1.5e-3
-SEGMENT_OHM   = 260 * 3.4 / 1.006 + 2 * 35
+SEGMENT_OHM   = 260 * 3.04 / 1.006 + 2 * 35
 PASSIVE_SPAN  = 0.05
 RATIO_DIGITS  = 1e-6
 

@@ -2,6 +2,7 @@
 # test_check_layout.py    guard ring and centroid checks of drawn cells
 # ============================================================================
 
+import json
 import random
 import subprocess
 import sys
@@ -129,12 +130,33 @@ def ring(drawing, kind, net, cut=False, contacts=True, well=True):
     drawing.label("Metal1", net, x0 - w // 2, y0 - w // 2)
 
 
-def design():
+# The small pair below is two rows of A B B A, so the cells drawn here are
+# checked against the committed record with pair_p at that size.
+SMALL_PAIR = {"fingers": 4, "rows": 2}
+
+
+def committed():
     return record.load(RECORD)
 
 
-def results(path):
-    return {result.check: result for result in check_gds(design(), path)}
+def design():
+    entries = committed()
+    entries["pair_p"].update(SMALL_PAIR)
+    return entries
+
+
+def small_record(folder):
+    path = folder / "small.toml"
+    lines = []
+    for cell, entry in design().items():
+        lines.append(f"[{cell}]")
+        lines += [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def results(path, entries=None):
+    return {result.check: result for result in check_gds(entries or design(), path)}
 
 
 def pair_case(path, **options):
@@ -338,7 +360,7 @@ def test_record_kind_missing_fails(tmp_path):
 
 # rppd body and MIM plate, each as its cell of the record would carry it
 PASSIVES = {
-    "rppd": ("rz_array", "PolyRes", (0, 0, 1000, 3400), "(0.500, 1.700) um"),
+    "rppd": ("rz_array", "PolyRes", (0, 0, 1000, 3040), "(0.500, 1.520) um"),
     "cmim": ("cc_array", "MIM", (0, 0, 6000, 6000), "(3.000, 3.000) um"),
 }
 
@@ -400,7 +422,7 @@ def test_unreadable_input(tmp_path, capsys, case):
         check_gds(design(), path)
 
     clean = pair_case(tmp_path / "clean.gds")
-    assert main([str(RECORD), str(clean), str(path)]) == 2
+    assert main([str(small_record(tmp_path)), str(clean), str(path)]) == 2
     printed = capsys.readouterr()
     assert f"error {path}" in printed.err
     assert "pass pair_p: all 8 devices" in printed.out
@@ -415,7 +437,7 @@ def test_missing_record(tmp_path, capsys):
 
 def test_failure_exit(tmp_path, capsys):
     swapped = pair_case(tmp_path / "swapped.gds", rows=("BABA", "BAAB"))
-    assert main([str(RECORD), str(swapped)]) == 1
+    assert main([str(small_record(tmp_path)), str(swapped)]) == 1
     out = capsys.readouterr().out.splitlines()
     assert out[0].startswith("pass pair_p: all 8 devices")
     assert out[1].startswith("fail pair_p: centroid")
@@ -466,11 +488,11 @@ def draw_fault(folder, fault):
 
 def test_built_pair_without_ring_fails(tmp_path, capsys):
     path = draw_fault(tmp_path, "ring")
-    guard_result = results(path)["guard ring"]
+    guard_result = results(path, committed())["guard ring"]
     assert not guard_result.passed
     assert guard_result.figures["rings"] == 0
 
-    plan = primitives.plan(design(), "pair_p")
+    plan = primitives.plan(committed(), "pair_p")
     count = sum(len(slots) for slots in plan.rows) * plan.ng
     assert main([str(RECORD), str(path)]) == 1
     out = capsys.readouterr().out
@@ -479,7 +501,7 @@ def test_built_pair_without_ring_fails(tmp_path, capsys):
 
 def test_built_pair_swapped_fails(tmp_path, capsys):
     path = draw_fault(tmp_path, "swap")
-    centroid = results(path)["centroid"]
+    centroid = results(path, committed())["centroid"]
     assert not centroid.passed
     assert centroid.figures["place"].startswith("row 0")
     assert centroid.figures["separation"] > centroid.figures["separations"]["whole pair"] > 1

@@ -102,12 +102,12 @@ def test_continuation_lines_and_case(design, tmp_path):
 X0 r1 r2
 * a comment inside a continued statement
 + vss RPPD
-+ L = 3400N W=0.001M
++ L = 3040N W=0.001M
 + B=0
-X1 R1 R0 VSS rppd l=3.4e-6 w=1u
-X2 VSS VSS VSS rppd l=3.4u w=1u b=0
+X1 R1 R0 VSS rppd l=3.04e-6 w=1u
+X2 VSS VSS VSS rppd l=3.04u w=1u b=0
 X3 VSS VSS VSS rppd
-+ l=3.4u w=1u b=0
++ l=3.04u w=1u b=0
 Rfloat0 net_0_0 0 1e15
 .ENDS
 """
@@ -133,7 +133,7 @@ def test_clean_cells_from_command_line(tmp_path):
 # Body sizes at the 1 % limit
 # ---------------------------------------------------------------------------
 
-RECORDED = {"w": 1.0, "l": 3.4}
+RECORDED = {"w": 1.0, "l": 3.04}
 
 
 @pytest.mark.parametrize("figure", ["w", "l"])
@@ -157,17 +157,17 @@ def test_just_outside_limit_fails(design, tmp_path, figure, factor):
 
 
 def test_planted_long_segment_message(design, tmp_path):
-    path = netlist(tmp_path, "rz_array", resize(RZ_ARRAY, "X1", l=3.45))
+    path = netlist(tmp_path, "rz_array", resize(RZ_ARRAY, "X1", l=3.08))
     assert resistors.check(design, path).lines() == [
-        "fail rz_array: rppd X1 between R0 and R1: l = 3.45 um, record 3.4 um (+1.47 %)",
-        "fail rz_array: worst rppd deviation l of X1, +1.47 %",
+        "fail rz_array: rppd X1 between R0 and R1: l = 3.08 um, record 3.04 um (+1.32 %)",
+        "fail rz_array: worst rppd deviation l of X1, +1.32 %",
     ]
 
 
 def test_planted_long_dummy_fails(design, tmp_path):
-    path = netlist(tmp_path, "rz_array", resize(RZ_ARRAY, "X2", l=3.45))
+    path = netlist(tmp_path, "rz_array", resize(RZ_ARRAY, "X2", l=3.08))
     assert failures(design, path) == [
-        "rppd X2 between VSS and VSS: l = 3.45 um, record 3.4 um (+1.47 %)"]
+        "rppd X2 between VSS and VSS: l = 3.08 um, record 3.04 um (+1.32 %)"]
 
 
 # ---------------------------------------------------------------------------
@@ -176,7 +176,7 @@ def test_planted_long_dummy_fails(design, tmp_path):
 
 @pytest.mark.parametrize("first, second", [("X0", "X1"), ("X1", "X0")])
 def test_worst_is_largest_in_either_order(design, tmp_path, first, second):
-    text = resize(resize(RZ_ARRAY, first, l=3.4 * 1.02), second, l=3.4 * 0.97)
+    text = resize(resize(RZ_ARRAY, first, l=3.04 * 1.02), second, l=3.04 * 0.97)
     report = resistors.check(design, netlist(tmp_path, "rz_array", text))
     assert len(report.failures) == 2
     assert report.worst.name == second
@@ -210,14 +210,14 @@ def test_missing_dummy_fails(design, tmp_path):
 
 
 def test_extra_segment_fails(design, tmp_path):
-    text = adding(RZ_ARRAY, "X9 R2 R1 VSS rppd l=3.4u w=1u b=0")
+    text = adding(RZ_ARRAY, "X9 R2 R1 VSS rppd l=3.04u w=1u b=0")
     assert failures(design, netlist(tmp_path, "rz_array", text)) == [
         "rppd between R1 and R2: 2 found (X0, X9), record 1 (1 extra)"]
 
 
 def test_multiplier_counts_as_extra(design, tmp_path):
-    text = RZ_ARRAY.replace("X0 R1 R2 VSS rppd l=3.4u w=1u b=0",
-                            "X0 R1 R2 VSS rppd l=3.4u w=1u b=0 m=2")
+    text = RZ_ARRAY.replace("X0 R1 R2 VSS rppd l=3.04u w=1u b=0",
+                            "X0 R1 R2 VSS rppd l=3.04u w=1u b=0 m=2")
     assert failures(design, netlist(tmp_path, "rz_array", text)) == [
         "rppd between R1 and R2: 2 found (X0, X0), record 1 (1 extra)"]
 
@@ -237,7 +237,7 @@ def test_bulk_off_rail_fails(design, tmp_path):
 
 
 def test_bent_segment_fails(design, tmp_path):
-    text = RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.4u w=1u b=0", "X1 R1 R0 VSS rppd l=3.4u w=1u b=1")
+    text = RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.04u w=1u b=0", "X1 R1 R0 VSS rppd l=3.04u w=1u b=1")
     assert failures(design, netlist(tmp_path, "rz_array", text)) == [
         "rppd X1 between R0 and R1: b = 1 bends, record straight"]
 
@@ -261,7 +261,7 @@ def test_capacitor_cell_without_rppd_passes(design, tmp_path):
 
 
 def test_rppd_in_capacitor_cell_fails(design, tmp_path):
-    text = CC_ARRAY.replace(".ends cc_array", "X99 T0 B VSS rppd l=3.4u w=1u\n.ends cc_array")
+    text = CC_ARRAY.replace(".ends cc_array", "X99 T0 B VSS rppd l=3.04u w=1u\n.ends cc_array")
     assert failures(design, netlist(tmp_path, "cc_array", text)) == [
         "rppd X99 between B and T0: the record has no rppd in cc_array (cmim_array)"]
 
@@ -276,23 +276,23 @@ GARBLED = {
     "other_subckt":       RZ_ARRAY.replace("rz_array R0", "rz_other R0"),
     "not_closed":         without(RZ_ARRAY, ".ends"),
     "twice":              RZ_ARRAY + RZ_ARRAY,
-    "no_l":               RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.4u", "X1 R1 R0 VSS rppd"),
-    "no_w":               RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.4u w=1u", "X1 R1 R0 VSS rppd l=3.4u"),
-    "double_suffix":      RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.4u", "X1 R1 R0 VSS rppd l=3.4uu"),
-    "word":               RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.4u", "X1 R1 R0 VSS rppd l=abc"),
-    "bare_exponent":      RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.4u", "X1 R1 R0 VSS rppd l=3.4e"),
-    "expression":         RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.4u", "X1 R1 R0 VSS rppd l={lseg}"),
-    "zero_width":         RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.4u w=1u", "X1 R1 R0 VSS rppd l=3.4u w=0"),
-    "empty_value":        RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.4u", "X1 R1 R0 VSS rppd l= "),
+    "no_l":               RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.04u", "X1 R1 R0 VSS rppd"),
+    "no_w":               RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.04u w=1u", "X1 R1 R0 VSS rppd l=3.04u"),
+    "double_suffix":      RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.04u", "X1 R1 R0 VSS rppd l=3.04uu"),
+    "word":               RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.04u", "X1 R1 R0 VSS rppd l=abc"),
+    "bare_exponent":      RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.04u", "X1 R1 R0 VSS rppd l=3.4e"),
+    "expression":         RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.04u", "X1 R1 R0 VSS rppd l={lseg}"),
+    "zero_width":         RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.04u w=1u", "X1 R1 R0 VSS rppd l=3.04u w=0"),
+    "empty_value":        RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.04u", "X1 R1 R0 VSS rppd l= "),
     "two_nodes":          RZ_ARRAY.replace("X1 R1 R0 VSS rppd", "X1 R1 R0 rppd"),
-    "stray_token":        RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.4u w=1u b=0",
-                                           "X1 R1 R0 VSS rppd l=3.4u w=1u b=0 $ segment"),
-    "half_multiplier":    RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.4u w=1u b=0",
-                                           "X1 R1 R0 VSS rppd l=3.4u w=1u b=0 m=0.5"),
+    "stray_token":        RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.04u w=1u b=0",
+                                           "X1 R1 R0 VSS rppd l=3.04u w=1u b=0 $ segment"),
+    "half_multiplier":    RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.04u w=1u b=0",
+                                           "X1 R1 R0 VSS rppd l=3.04u w=1u b=0 m=0.5"),
     "leading_plus":       "+ R0 R1\n" + RZ_ARRAY,
-    "r_element":          adding(RZ_ARRAY, "R5 R0 R1 rppd l=3.4u w=1u"),
+    "r_element":          adding(RZ_ARRAY, "R5 R0 R1 rppd l=3.04u w=1u"),
     "hierarchy":          adding(RZ_ARRAY, "X8 R0 R1 VSS segment") +
-                          ".subckt segment A B S\nX0 A B S rppd l=3.4u w=1u\n.ends segment\n",
+                          ".subckt segment A B S\nX0 A B S rppd l=3.04u w=1u\n.ends segment\n",
 }
 
 

@@ -4,6 +4,7 @@
 
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from overtrim import datasheet
@@ -19,6 +20,7 @@ CORNERS = {
 GAIN    = {"name": "dc_gain", "figure": "loop.gain_db", "min": 75, "unit": "dB"}
 CURRENT = {"name": "supply_current", "figure": "supply.idd_ma", "max": 0.8, "unit": "mA"}
 ENDS    = {"name": "pm_ends", "figure": "loop_cm.pm_deg", "min": 55, "unit": "deg"}
+AREA    = {"name": "area", "figure": "opamp.area_um2", "max": 30000, "unit": "um2", "stretch": True}
 
 
 def values_file(tmp_path, lines):
@@ -168,3 +170,245 @@ def test_pins_follow_the_cell(monkeypatch):
     monkeypatch.setattr(datasheet.opamp, "PORTS", datasheet.opamp.PORTS + ["TRIM0"])
     with pytest.raises(DatasheetError, match="TRIM0"):
         datasheet._pins()
+
+
+# ---------------------------------------------------------------------------
+# Post-layout column
+# ---------------------------------------------------------------------------
+CASES     = ROOT / "tests" / "cases" / "datasheet"
+SCHEMATIC = "signoff sim opamp.toml loop supply --schematic --out build/datasheet"
+EXTRACTED = "signoff sim opamp.toml loop supply --samples 0 --out build/datasheet_extracted"
+MC        = {"name": "dc_gain_mc", "figure": "loop.gain_db", "min": 75, "unit": "dB", "samples": 3}
+SMALL     = [GAIN, CURRENT, MC]
+BENCHES   = {"loop", "supply"}
+
+
+def run(lines):
+    """Values as read_values gives them, from 'row,where,value' lines."""
+    values = {}
+    for line in lines:
+        row, where, value = line.split(",")
+        unit = {"dc_gain": "dB", "supply_current": "mA", "dc_gain_mc": "dB"}[row]
+        values.setdefault(row, []).append((where, float(value), unit))
+    return values
+
+
+BEFORE = ["dc_gain,tt,89.2", "dc_gain,ss,80.5", "supply_current,tt,0.59", "supply_current,ss,0.6",
+          "dc_gain_mc,tt sample 1,89.1", "dc_gain_mc,tt sample 2,88.7"]
+AFTER  = ["dc_gain,tt,88.9", "dc_gain,ss,80.2", "supply_current,tt,0.62", "supply_current,ss,0.61"]
+
+
+def measured(before, after, before_command=SCHEMATIC, after_command=EXTRACTED):
+    runs = {"schematic": (run(before), datasheet.samples_run(before_command)),
+            "layout":    (run(after), datasheet.samples_run(after_command))}
+    found, _, _ = datasheet.measure(SMALL, CORNERS, BENCHES, runs)
+    return {row["name"]: entries for row, entries in found}
+
+
+@pytest.mark.parametrize("unit, before, after, expected", [
+    ("MHz", 23.4,  21.06, "-10 %"),
+    ("MHz", 21.06, 23.4,  "+11.1 %"),
+    ("mA",  0.6,   0.62,  "+3.33 %"),
+    ("dB",  80.5,  80.2,  "-0.3 dB"),
+    ("dB",  80.2,  80.5,  "+0.3 dB"),
+    ("deg", 61.9,  61.9,  "+0 deg"),
+    ("MHz", 0.0,   0.5,   "+0.5 MHz"),
+    ("",    0.97,  0.95,  "-0.02"),
+])
+def test_shift_in_percent_or_in_unit(unit, before, after, expected):
+    assert datasheet.shift({"unit": unit}, before, after) == expected
+
+
+@pytest.mark.parametrize("command, expected", [
+    ("signoff sim c loop --samples 0",        False),
+    ("signoff sim c loop --samples=0",        False),
+    ("signoff sim c loop --samples 40",       True),
+    ("signoff sim c loop --schematic",        True),
+])
+def test_samples_run_follows_the_command(command, expected):
+    assert datasheet.samples_run(command) is expected
+
+
+@pytest.mark.parametrize("command, message", [
+    ("signoff sim c loop --samples",          "not a count"),
+    ("signoff sim c loop --samples many",     "not a count"),
+    ("signoff sim 'c loop",                   "not readable"),
+])
+def test_garbled_command_fails(command, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.samples_run(command)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_post_layout_worst_in_either_order(order):
+    after = [AFTER[index] for index in order] + [AFTER[2 + index] for index in order]
+    found = measured(BEFORE, after)
+    assert found["dc_gain"]["layout"]["value"] == 80.2
+    assert found["dc_gain"]["layout"]["place"] == "ss, 125 C, 3.0 V, VCM 1.2 V"
+    assert found["supply_current"]["layout"]["value"] == 0.62
+    assert found["supply_current"]["layout"]["place"] == "tt, 27 C, 3.3 V, VCM 1.2 V"
+    assert found["supply_current"]["schematic"]["place"] == "ss, 125 C, 3.0 V, VCM 1.2 V"
+
+
+def test_row_without_samples_in_one_run_keeps_the_other():
+    found = measured(BEFORE, AFTER)
+    assert set(found["dc_gain_mc"]) == {"schematic"}
+    assert found["dc_gain_mc"]["schematic"]["value"] == 88.7
+    reverse = measured(AFTER, BEFORE, EXTRACTED, SCHEMATIC)
+    assert set(reverse["dc_gain_mc"]) == {"layout"}
+
+
+@pytest.mark.parametrize("before, after, message", [
+    (BEFORE,      AFTER[2:],                  "dc_gain: bench loop is listed but has no values on the layout"),
+    (BEFORE[2:],  AFTER,                      "dc_gain: bench loop is listed but has no values on the schematic"),
+    (BEFORE[:4],  AFTER,                      "dc_gain_mc: bench loop is listed but has no values on the schematic"),
+    (BEFORE,      AFTER + ["dc_gain_mc,tt sample 1,89.0"], "post-layout values, but its command ran no samples"),
+    (BEFORE,      AFTER[:1] + ["dc_gain,ff,80.2"] + AFTER[2:], "the runs differ at 'ff'"),
+    (BEFORE,      AFTER + ["dc_gain,ss,80.1"], "2 pre-layout and 3 post-layout values"),
+])
+def test_runs_that_disagree_fail(before, after, message):
+    with pytest.raises(DatasheetError, match=message):
+        measured(before, after)
+
+
+def test_post_layout_values_of_an_unknown_row_fail():
+    runs = {"schematic": (run(BEFORE), True),
+            "layout":    (run(AFTER) | {"gain_typo": [("tt", 1.0, "dB")]}, False)}
+    with pytest.raises(DatasheetError, match="post-layout values of rows not in the specification: gain_typo"):
+        datasheet.measure(SMALL, CORNERS, BENCHES, runs)
+
+
+def test_values_of_a_row_without_bench_fail():
+    trim = {"name": "trimmed_offset", "figure": "trim.vos_within", "min": 0.95}
+    runs = {"schematic": (run(BEFORE) | {"trimmed_offset": [("tt", 1.0, "")]}, True)}
+    with pytest.raises(DatasheetError, match="no bench trim"):
+        datasheet.measure(SMALL + [trim], CORNERS, BENCHES, runs)
+
+
+@pytest.mark.parametrize("after, expected", [("74.99", "not met"), ("75.0", "met")])
+def test_status_is_judged_on_the_post_layout_value(tmp_path, after, expected):
+    before = datasheet.read_values(values_file(tmp_path, ["dc_gain,tt,89.2,dB,schematic"]))
+    (tmp_path / "after").mkdir()
+    after = datasheet.read_values(values_file(tmp_path / "after", [f"dc_gain,tt,{after},dB,layout"]),
+                                  "layout")
+    text = datasheet.render([GAIN], CORNERS, {"loop"}, before, "signoff sim", "2026-12-25",
+                            after, "signoff sim --out x")
+    line = next(line for line in text.splitlines() if line.startswith("dc_gain "))
+    assert line.endswith(f"  {expected}")
+
+
+def test_schematic_alone_leaves_post_layout_empty(tmp_path):
+    values = datasheet.read_values(values_file(tmp_path, ["dc_gain,tt,89.2,dB,schematic"]))
+    text = datasheet.render([GAIN, AREA], CORNERS, {"loop"}, values, "signoff sim", "2026-12-25")
+    line = next(line for line in text.splitlines() if line.startswith("dc_gain "))
+    assert line.split() == ["dc_gain", "75", "dB", "89.2", "met"]
+    assert "empty until the layout is extracted" in " ".join(text.split())
+    assert "no layout yet" in text and "5. Layout" not in text
+
+
+def test_post_layout_values_without_command_fail(tmp_path):
+    values = datasheet.read_values(values_file(tmp_path, ["dc_gain,tt,89.2,dB,schematic"]))
+    with pytest.raises(DatasheetError, match="without the command"):
+        datasheet.render([GAIN], CORNERS, {"loop"}, values, "signoff sim", "2026-12-25", values, "")
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["dc_gain,tt,89.2,dB,schematic"],               "post-layout column takes layout values only"),
+    (["dc_gain,tt,89.2,dB"],                         "4 fields"),
+    (["dc_gain,,89.2,dB,layout"],                    "empty row or where"),
+    (["dc_gain,tt,-inf,dB,layout"],                  "not finite"),
+    ([],                                             "no values"),
+])
+def test_bad_post_layout_file_fails(tmp_path, lines, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_values(values_file(tmp_path, lines), "layout")
+
+
+def test_unknown_netlist_kind_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="none of"):
+        datasheet.read_values(values_file(tmp_path, ["dc_gain,tt,89.2,dB,layout"]), "configured")
+
+
+# ---------------------------------------------------------------------------
+# Layout section
+# ---------------------------------------------------------------------------
+def outline(width, height, cell="opamp"):
+    return {"cell": cell, "left": 0.0, "bottom": 0.0, "right": width, "top": height,
+            "width": width, "height": height, "area": width * height}
+
+
+@pytest.mark.parametrize("width, expected", [(150.0, "met (stretch)"), (150.001, "not met (stretch)")])
+def test_area_row_is_judged_on_the_outline(width, expected):
+    lines = datasheet.layout_lines(outline(width, 200.0), [AREA])
+    assert lines[-1][0] == "area" and lines[-1][3] == "area" and lines[-1][6] == expected
+
+
+def test_layout_of_another_cell_fails():
+    with pytest.raises(DatasheetError, match="top cell pair_p, but size rows are about opamp"):
+        datasheet.layout_lines(outline(10.0, 10.0, "pair_p"), [AREA])
+
+
+def gds(path, cells):
+    layout = db.Layout()
+    for name in cells:
+        layout.create_cell(name).shapes(layout.layer(8, 0)).insert(db.Box(-1000, -2000, 119000, 78000))
+    layout.write(str(path))
+    return path
+
+
+def arguments(tmp_path, **changes):
+    picture = tmp_path / "doc" / "opamp_layout.png"
+    picture.parent.mkdir(exist_ok=True)
+    picture.write_bytes(b"\x89PNG\r\n")
+    given = {"--command": SCHEMATIC, "--extracted": str(CASES / "extracted.csv"),
+             "--extracted-command": EXTRACTED, "--layout": str(gds(tmp_path / "opamp.gds", ["opamp"])),
+             "--picture": str(picture), "--out": str(tmp_path / "doc" / "opamp.rst"),
+             "--date": "2026-12-25"} | changes
+    words = [str(CASES / "opamp.toml"), str(CASES / "schematic.csv")]
+    for key, value in given.items():
+        if value is not None:
+            words += [key, value]
+    return words
+
+
+def test_case_pair_gives_both_columns(tmp_path):
+    assert datasheet.main(arguments(tmp_path)) == 0
+    text = (tmp_path / "doc" / "opamp.rst").read_text()
+    lines = {}
+    for line in text.splitlines():
+        if line and not line.startswith("="):
+            lines.setdefault(line.split()[0], line)
+    assert lines["dc_gain"].split()[1:6] == ["75", "dB", "80.5", "80.2", "-0.3"]
+    assert "-10 %" in lines["gbw"] and "21.06" in lines["gbw"]
+    assert "+3.33 %" in lines["supply_current"]
+    assert lines["dc_gain_mc"].split()[1:5] == ["75", "dB", "88.7", "met"]
+    assert "row dc_gain_mc carries the pre-layout value alone" in " ".join(text.split())
+    assert EXTRACTED in text and SCHEMATIC in text
+    points = [line for line in text.splitlines() if line.startswith("supply_current ")][-1]
+    assert points.split("  ")[0] == "supply_current"
+    assert "ss, 125 C, 3.0 V, VCM 1.2 V (of 2)" in points and points.rstrip().endswith("tt, 27 C, 3.3 V, VCM 1.2 V (of 2)")
+    assert ".. figure:: opamp_layout.png" in text
+    assert "120.000" in lines["width"] and "80.000" in lines["height"]
+    assert "9600.00" in lines["area"] and "met (stretch)" in lines["area"]
+    assert "trimmed_offset" in lines and "no trim bench yet" in lines["trimmed_offset"]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"--extracted": "none.csv"},                 "none.csv: not found"),
+    ({"--extracted-command": None},               "go together"),
+    ({"--picture": None},                         "go together"),
+    ({"--picture": "none.png"},                   "none.png: not found"),
+    ({"--extracted": str(CASES / "schematic.csv")}, "layout values only"),
+])
+def test_main_fails_on_bad_inputs(tmp_path, capsys, changes, message):
+    assert datasheet.main(arguments(tmp_path, **changes)) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "doc" / "opamp.rst").exists()
+
+
+@pytest.mark.parametrize("cells, message", [([], "no top cell"), (["opamp", "spare"], "2 top cells")])
+def test_main_fails_on_a_gds_without_one_top_cell(tmp_path, capsys, cells, message):
+    words = arguments(tmp_path)
+    words[words.index("--layout") + 1] = str(gds(tmp_path / "other.gds", cells))
+    assert datasheet.main(words) == 1
+    assert message in capsys.readouterr().err

@@ -178,8 +178,11 @@ def test_mirror_devices(mirror):
             assert item.kind == entry["type"]
             assert item.l == pytest.approx(entry["unit_l"], rel=TOLERANCE), name
 
+    # two row ends, and the fillers that square a folded array
+    slots = sum(row.count(DUMMY) for row in plan.rows)
+    assert slots >= 2 * len(plan.rows)
     dummies = by_gate(transistors, plan.rail)
-    assert len(dummies) == 2 * entry["unit_fingers"]
+    assert len(dummies) == slots * entry["unit_fingers"]
     for item in dummies:
         assert {item.source, item.drain} == {plan.rail}
     assert len(transistors) == counted + len(dummies)

@@ -2,12 +2,16 @@
 # test_opamp.py    op-amp design record and netlist
 # ============================================================================
 
+import os
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from overtrim import opamp
+from overtrim import opamp, record
 from overtrim.record import RecordError
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -115,3 +119,104 @@ def test_garbled_record_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(RecordError, match="not found"):
         opamp.load(tmp_path / "none.toml")
+
+
+# ---------------------------------------------------------------------------
+# Primitives record from the op-amp record
+# ---------------------------------------------------------------------------
+PRIMITIVES = ROOT / "designs" / "primitives.toml"
+COMMAND    = ["designs/opamp.toml", "--primitives", "designs/primitives.toml"]
+
+
+def run_opamp(arguments, cwd):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "overtrim.opamp", *arguments], cwd=cwd,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_committed_primitives_are_written_from_record(tmp_path):
+    (tmp_path / "designs").mkdir()
+    shutil.copy(RECORD, tmp_path / "designs" / "opamp.toml")
+    result = run_opamp(COMMAND, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "designs" / "primitives.toml").read_bytes() == PRIMITIVES.read_bytes()
+
+
+def test_primitives_banner_names_command_and_source():
+    head = PRIMITIVES.read_text().splitlines()[:6]
+    assert head[1].startswith("# primitives.toml ")
+    text = " ".join(line.lstrip("# ") for line in head[3:])
+    assert "python3 -m overtrim.opamp designs/opamp.toml --primitives designs/primitives.toml" in text
+    assert "from designs/opamp.toml" in text and "Edit the op-amp record instead" in text
+
+
+def test_primitives_take_the_op_amp_sizes():
+    design = opamp.load(RECORD)
+    d = design.devices
+    cells = opamp.primitive_record(design)
+    pair = cells["pair_p"]
+    assert pair["finger_w"] * pair["fingers"] == pytest.approx(d["m1"].total_w)
+    assert (pair["l"], pair["fingers"]) == (d["m1"].l, d["m1"].units * d["m1"].ng)
+    for cell, diode, outputs in (("mirror_n", "m3", ["m3", "m4"]),
+                                 ("mirror_p", "m8", ["m8", "m5", "m7"])):
+        entry = cells[cell]
+        unit = d[diode]
+        assert (entry["unit_w"], entry["unit_l"], entry["unit_fingers"]) == (unit.w, unit.l, unit.ng)
+        assert entry["ratios"] == [d[name].units for name in outputs]
+    assert cells["mirror_p"]["rows"] == opamp.MIRROR_P_ROWS
+    assert (cells["cc_array"]["side"], cells["cc_array"]["units"]) == (design.cc_side, design.cc_units)
+    rz = cells["rz_array"]
+    assert (rz["w"], rz["l"], rz["segments"]) == (design.rz_w, design.rz_l, design.rz_segments)
+    assert rz["connection"] == "series"
+    assert record.load(PRIMITIVES) == cells
+
+
+# first of 5, 2, 1 whose A B B A groups split the fingers
+@pytest.mark.parametrize("fingers, rows", [(20, 5), (10, 5), (30, 5), (12, 2), (4, 2),
+                                           (6, 1), (2, 1)])
+def test_pair_rows_first_that_divides(fingers, rows):
+    assert opamp.pair_rows(fingers) == rows
+
+
+@pytest.mark.parametrize("fingers", [21, 1])
+def test_pair_rows_none_divides(fingers):
+    with pytest.raises(RecordError, match=f"{fingers} fingers .* none of 5, 2, 1"):
+        opamp.pair_rows(fingers)
+
+
+def odd_pair(tmp_path):
+    path = edited(tmp_path, block("m1"), re.sub(r"units = \d+", "units = 21", block("m1")))
+    text = path.read_text().replace(block("m2"), re.sub(r"units = \d+", "units = 21", block("m2")))
+    path.write_text(text)
+    return path
+
+
+def test_odd_pair_fingers_fail(tmp_path):
+    design = opamp.load(odd_pair(tmp_path))
+    with pytest.raises(RecordError, match="m1: 21 fingers per device split into A B B A rows of none"):
+        opamp.primitive_record(design)
+
+
+def test_odd_capacitor_units_fail(tmp_path):
+    path = edited(tmp_path, block("cc"), re.sub(r"units = \d+", "units = 15", block("cc")))
+    with pytest.raises(RecordError, match="cc_array: units = 15: two groups need an even unit count"):
+        opamp.primitive_record(opamp.load(path))
+
+
+def test_unmapped_record_exits_with_message(tmp_path):
+    source = odd_pair(tmp_path)
+    target = tmp_path / "primitives.toml"
+    result = run_opamp([str(source), "--primitives", str(target)], ROOT)
+    assert result.returncode == 1
+    assert result.stderr.startswith("opamp: m1: 21 fingers"), result.stderr
+    assert not target.exists()
+
+
+def test_garbled_record_writes_no_primitives(tmp_path):
+    source = tmp_path / "opamp.toml"
+    source.write_text(RECORD.read_text()[:-40] + "\n[opamp.m8\n")
+    target = tmp_path / "primitives.toml"
+    result = run_opamp([str(source), "--primitives", str(target)], ROOT)
+    assert result.returncode == 1
+    assert "not a readable design record" in result.stderr
+    assert not target.exists()

@@ -58,8 +58,10 @@ def test_loop_against_opened_loop(tmp_path):
 # ---------------------------------------------------------------------------
 # loop_cm prints each name once per end, 0.2 V first. The loop bench is set
 # to the same point by VINP and a level shift in front of INN, and its guard
-# then expects OUT at VINP less the shift. At tt the two differ by 0.03 % in
-# crossing and less than 0.01 dB and 0.01 deg.
+# then expects OUT at VINP less the shift. Its nodeset then starts OUT at
+# VDD/2, where it settles, because a start at 1.2 V meets a singular matrix.
+# At tt the two differ by 0.03 % in crossing and less than 0.01 dB and
+# 0.01 deg.
 
 LOW      = 0.2
 SAME_DB  = 0.05
@@ -73,7 +75,8 @@ def test_loop_cm_low_end_against_loop(tmp_path):
         ("VINP  inp 0 1.2", f"VINP  inp 0 {LOW}"),
         ("XDUT vdd 0 inp inn out ibias opamp",
          "XDUT   vdd 0 inp shifted out ibias opamp\nVSHIFT shifted inn {shift}"),
-        ("let expected_v = v(inp)", "let expected_v = v(inp) - {shift}")])
+        ("let expected_v = v(inp)", "let expected_v = v(inp) - {shift}"),
+        (".nodeset v(out)=1.2 ", f".nodeset v(out)={TT.vdd / 2:g} ")])
     loop, ends = spice.run_many([job(tmp_path, "loop", shifted, shift=LOW - TT.vdd / 2),
                                  job(tmp_path, "loop_cm", BENCHES / "loop_cm.sp")])
     figures = ends.every
@@ -263,11 +266,15 @@ def test_garbled_bench_fails(tmp_path, bench, garble):
 # ---------------------------------------------------------------------------
 # Operating-point guard
 # ---------------------------------------------------------------------------
-# A nodeset of 1 MV on CZ drives every bench to a false point at tt, with
-# OUT near 0.25 V, and one of -1 MV to another with OUT at VDD. A false point
-# prints no figure and raises no error, so the rows of its figures fail. A
-# source in series with INP moves OUT from its expected level by its own
-# value, which puts the guard's 10 mV bound just inside and just outside.
+# No nodeset tried at tt, within the rails or 1 MV outside them, left
+# ngspice at a false point without a singular matrix, so the op-amp is held
+# at one by RSTUCK, which ties X1 to a rail. Tied to VSS through 1 ohm, X1
+# turns M6 off and OUT rises to VDD, and tied to VDD, it pulls OUT down to
+# 19 mV. Through 1 Gohm the op-amp keeps its own point and the bench
+# prints. A false point prints no figure and raises no error, so the rows
+# of its figures fail. A source in series with INP moves OUT from its
+# expected level by its own value, which puts the guard's 10 mV bound just
+# inside and just outside.
 
 GUARDED   = {"loop":    ["gain_db", "ugf_mhz", "pm_deg"],
              "loop_cm": ENDS,
@@ -276,30 +283,49 @@ GUARDED   = {"loop":    ["gain_db", "ugf_mhz", "pm_deg"],
              "cmrr":    ["cmrr_db"],
              "psrr":    ["psrr_1mhz_db"],
              "noise":   ["en_1mhz_nv"]}
-FALSE_CZ  = ["1e6", "-1e6"]
+STUCK     = CASES / "stuck.spice"
+TIED      = "1"
+LOOSE     = "1g"
 FALSE_OUT = re.compile(r"^false operating point .*OUT at (\S+) V instead of (\S+) V$", re.MULTILINE)
 FALSE_MIN = 0.2
 INSIDE    = ["9m", "-9m"]
 OUTSIDE   = ["11m", "-11m"]
 
 
-def false_start(tmp_path, bench, volts):
-    source = BENCHES / f"{bench}.sp"
-    nodeset = re.search(r"^\.nodeset .*$", source.read_text(), re.MULTILINE).group(0)
-    return copied(tmp_path, source, [(nodeset, f".nodeset v(xdut.cz)={volts}")])
+def stuck(tmp_path, rail, ohms):
+    """The op-amp with X1 tied to a rail through RSTUCK."""
+    return wrapped(tmp_path, STUCK, "X1", False, {"rail": rail, "ohms": ohms},
+                   f"stuck_{rail.lower()}_{ohms}.spice")
 
 
-@pytest.mark.parametrize("volts", FALSE_CZ)
+@pytest.mark.parametrize("rail", ["VSS", "VDD"])
 @pytest.mark.parametrize("bench", list(GUARDED))
-def test_false_operating_point_prints_nothing(tmp_path, bench, volts):
-    result = spice.run(*job(tmp_path, "run", false_start(tmp_path, bench, volts)))
-    assert result.values == {}
+def test_false_operating_point_prints_nothing(tmp_path, bench, rail):
+    source = BENCHES / f"{bench}.sp"
+    tied, loose = spice.run_many([job(tmp_path, "tied", source, stuck(tmp_path, rail, TIED)),
+                                  job(tmp_path, "loose", source, stuck(tmp_path, rail, LOOSE))])
+    assert tied.values == {}
 
-    found = FALSE_OUT.findall(result.log.read_text(errors="replace"))
+    found = FALSE_OUT.findall(tied.log.read_text(errors="replace"))
     assert len(found) == 1, found
     out, expected = map(float, found[0])
     assert abs(out - expected) > FALSE_MIN
 
+    count = 2 if bench == "loop_cm" else 1
+    figures = loose.every
+    assert all(len(figures.get(name, [])) == count for name in GUARDED[bench]), figures
+    assert FALSE_OUT.findall(loose.log.read_text(errors="replace")) == []
+
+
+def test_garbled_wrapper_fails(tmp_path):
+    garbled = tmp_path / "stuck.spice"
+    garbled.write_text(STUCK.read_text().replace("{ohms}", "1"))
+    with pytest.raises(AssertionError, match="ohms"):
+        wrapped(tmp_path, garbled, "X1", False, {"rail": "VSS", "ohms": "1"}, "wrapped.spice")
+    with pytest.raises(FileNotFoundError):
+        wrapped(tmp_path, tmp_path / "none.spice", "X1", False, {}, "wrapped.spice")
+    with pytest.raises(AssertionError, match="NONET"):
+        wrapped(tmp_path, STUCK, "NONET", False, {"rail": "VSS", "ohms": "1"}, "wrapped.spice")
 
 @pytest.mark.parametrize("bench", list(GUARDED))
 def test_guard_bound(tmp_path, bench):
@@ -329,3 +355,194 @@ def test_blind_guard_fails(tmp_path, bench):
         spice.run(*job(tmp_path, "run", path))
     log = (folder / "deck.log").read_text(errors="replace")
     assert not any(spice.VALUE.match(line) for line in log.splitlines())
+
+
+# ---------------------------------------------------------------------------
+# Nets of the block within the rails
+# ---------------------------------------------------------------------------
+# ngspice's control language cannot list the vectors of a plot (all and allv
+# reach print and write, and an expression takes only their first vector),
+# so each bench names the block's nets in one set line. Its ports appear as
+# the bench's own nodes, VSS being ground, and its inner nets under XDUT.
+
+NETS_LINE = re.compile(r"^set nets = \( (.+) \)$", re.MULTILINE)
+NET_LOOP  = re.compile(r"^\s*foreach net \$nets$", re.MULTILINE)
+OP_LINE   = re.compile(r"^\s*op$", re.MULTILINE)
+FALSE_NET = re.compile(r"^false operating point (?:at VCM \S+ V )?with (\S+) at (\S+) V "
+                       r"outside (\S+) V to (\S+) V$", re.MULTILINE)
+FORCED    = CASES / "forced.spice"
+OVER_V    = 1.0
+MARGIN_V  = 0.1
+NEAR_V    = 0.001
+
+
+def block_nets(path=NETLIST):
+    """Ports and inner nets of the subcircuit opamp, read from its element lines."""
+    lines, inside, ports, nets = [], False, None, set()
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == opamp.CELL:
+            inside, ports = True, words[2:]
+        elif words[0].lower() == ".ends" and inside:
+            break
+        elif inside:
+            nodes = [word for word in words[1:] if "=" not in word]
+            assert words[0][0].upper() == "X" and len(nodes) >= 3, f"{path}: {line}"
+            nets.update(nodes[:-1])
+    else:
+        raise AssertionError(f"{path}: no subcircuit {opamp.CELL} ending in .ends")
+    assert ports == opamp.PORTS, ports
+    return ports, sorted(nets - set(ports))
+
+
+def bench_nets(text, netlist=NETLIST):
+    """The set nets list of a bench and the nets it should name."""
+    found = NETS_LINE.findall(text)
+    assert len(found) == 1, found
+    instance = re.search(r"^XDUT (.+) opamp$", text, re.MULTILINE)
+    assert instance, "no XDUT line"
+    ports, inner = block_nets(netlist)
+    nodes = dict(zip(ports, instance.group(1).split()))
+    assert nodes["VSS"] == "0", nodes
+    wanted = {node.lower() for port, node in nodes.items() if port != "VSS"}
+    wanted |= {f"xdut.{net.lower()}" for net in inner}
+    return found[0].split(), wanted
+
+
+def test_block_nets_read_from_netlist(tmp_path):
+    ports, inner = block_nets()
+    assert {"DA", "X1", "TAIL", "CZ"} <= set(inner)
+    assert not set(inner) & set(ports)
+
+    garbled = tmp_path / "opamp.spice"
+    garbled.write_text(NETLIST.read_text().replace(f".ends {opamp.CELL}", ""))
+    with pytest.raises(AssertionError, match="no subcircuit"):
+        block_nets(garbled)
+    garbled.write_text(NETLIST.read_text().replace("XCC_1 ", "CCC_1 ", 1))
+    with pytest.raises(AssertionError, match="CCC_1"):
+        block_nets(garbled)
+
+
+@pytest.mark.parametrize("bench", list(GUARDED))
+def test_bench_names_every_net(bench):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    named, wanted = bench_nets(text)
+    assert len(named) == len(set(named)), named
+    assert set(named) == wanted, (sorted(set(named) - wanted), sorted(wanted - set(named)))
+    assert len(NET_LOOP.findall(text)) == len(OP_LINE.findall(text)) > 0
+
+
+def test_new_inner_net_fails_the_list(tmp_path):
+    netlist = tmp_path / "opamp.spice"
+    netlist.write_text(NETLIST.read_text().replace("XCC_1 CZ OUT", "XCC_1 CC1 OUT", 1))
+    named, wanted = bench_nets((BENCHES / "supply.sp").read_text(), netlist)
+    assert wanted - set(named) == {"xdut.cc1"}
+
+
+def wrapped(tmp_path, case, net, cut, values, name):
+    """The op-amp as the wrapper case around its core, net cut from the core or joined to it."""
+    _, inner = block_nets()
+    assert net in inner, net
+    core_nets = [f"{each}_CORE" if cut and each == net else each for each in inner]
+    core = NETLIST.read_text()
+    header = f".subckt {opamp.CELL} {' '.join(opamp.PORTS)}"
+    assert core.count(header) == 1 and core.count(f".ends {opamp.CELL}") == 1
+    core = core.replace(header, f".subckt opamp_core {' '.join(opamp.PORTS + inner)}")
+    core = core.replace(f".ends {opamp.CELL}", ".ends opamp_core")
+    wrapper = case.read_text()
+    for key, value in dict(values, core_nets=" ".join(core_nets), net=net).items():
+        assert wrapper.count("{" + key + "}") == 1, key
+        wrapper = wrapper.replace("{" + key + "}", value)
+    assert not re.search(r"\{\w+\}", wrapper), wrapper
+    path = tmp_path / name
+    path.write_text(core + "\n" + wrapper)
+    return path
+
+
+def forced(tmp_path, net, rail, offset, name="forced.spice"):
+    """The op-amp with one inner net held offset volts from a rail, its core under it."""
+    return wrapped(tmp_path, FORCED, net, True, {"rail": rail, "offset": f"{offset:g}"}, name)
+
+
+def false_nets(result):
+    return [(net, float(volts), float(low), float(high))
+            for net, volts, low, high in FALSE_NET.findall(result.log.read_text(errors="replace"))]
+
+
+@pytest.mark.parametrize("bench", list(GUARDED))
+def test_forced_net_prints_nothing(tmp_path, bench):
+    netlist = forced(tmp_path, "X1", "VDD", OVER_V)
+    result = spice.run(*job(tmp_path, "run", BENCHES / f"{bench}.sp", netlist))
+    assert result.values == {}
+
+    log = result.log.read_text(errors="replace")
+    assert FALSE_OUT.findall(log) == []
+    found = false_nets(result)
+    assert len(found) == 1, found
+    net, volts, low, high = found[0]
+    assert net == "xdut.x1"
+    assert volts == pytest.approx(TT.vdd + OVER_V, abs=NEAR_V)
+    assert (low, high) == pytest.approx((-MARGIN_V, TT.vdd + MARGIN_V), abs=NEAR_V)
+
+
+def test_every_inner_net_is_checked(tmp_path):
+    _, inner = block_nets()
+    jobs = [job(tmp_path, net, BENCHES / "supply.sp",
+                forced(tmp_path, net, "VSS", -OVER_V, f"{net}.spice")) for net in inner]
+    for net, result in zip(inner, spice.run_many(jobs)):
+        assert result.values == {}, net
+        found = [(name, volts) for name, volts, _, _ in false_nets(result)]
+        assert found == [(f"xdut.{net.lower()}", pytest.approx(-OVER_V, abs=NEAR_V))], net
+
+
+# Each rail's bound is 0.1 V outside it, and a forced net 1 mV inside the
+# bound leaves the bench printing while 1 mV past it prints nothing.
+
+BOUNDS = [("VDD", 0.099, True), ("VDD", 0.101, False), ("VSS", -0.099, True), ("VSS", -0.101, False)]
+
+
+@pytest.mark.parametrize("bench", list(GUARDED))
+def test_rail_bounds(tmp_path, bench):
+    jobs = [job(tmp_path, f"run_{index}", BENCHES / f"{bench}.sp",
+                forced(tmp_path, "X1", rail, offset, f"forced_{index}.spice"))
+            for index, (rail, offset, _) in enumerate(BOUNDS)]
+    count = 2 if bench == "loop_cm" else 1
+    for (rail, offset, prints), result in zip(BOUNDS, spice.run_many(jobs)):
+        if prints:
+            figures = result.every
+            assert all(len(figures.get(name, [])) == count for name in GUARDED[bench]), \
+                (rail, offset, figures)
+            assert false_nets(result) == [], (rail, offset)
+        else:
+            assert result.values == {}, (rail, offset)
+            assert [found[0] for found in false_nets(result)] == ["xdut.x1"], (rail, offset)
+
+
+@pytest.mark.parametrize("bench", list(GUARDED))
+def test_missing_net_fails(tmp_path, bench):
+    source = BENCHES / f"{bench}.sp"
+    line = NETS_LINE.search(source.read_text()).group(0)
+    path = copied(tmp_path, source, [(line, line.replace(" )", " xdut.nonet )"))])
+
+    folder = tmp_path / "run"
+    with pytest.raises(SpiceError, match="xdut.nonet"):
+        spice.run(*job(tmp_path, "run", path))
+    log = (folder / "deck.log").read_text(errors="replace")
+    assert not any(spice.VALUE.match(line) for line in log.splitlines())
+
+
+@pytest.mark.parametrize("bench", list(GUARDED))
+def test_nan_net_prints_nothing(tmp_path, bench):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    path = tmp_path / f"{bench}.sp"
+    path.write_text(text.replace("let net_v = v($net)", "let net_v = v($net) + 1e308 * 10 - 1e308 * 10"))
+    assert path.read_text() != text
+
+    result = spice.run(*job(tmp_path, "run", path))
+    assert result.values == {}
+    assert "with vdd at -NAN V" in result.log.read_text(errors="replace")

@@ -95,11 +95,13 @@ def centroid(slots, device):
 
 
 def test_pair_rows_are_abba_then_baab(design):
+    entry = design["pair_p"]
     rows = primitives.plan(design, "pair_p").rows
-    assert len(rows) == 2
-    groups = design["pair_p"]["fingers"] // 4
-    assert rows[0] == [DUMMY] + ["A", "B", "B", "A"] * groups + [DUMMY]
-    assert rows[1] == [DUMMY] + ["B", "A", "A", "B"] * groups + [DUMMY]
+    assert len(rows) == entry["rows"]
+    groups = entry["fingers"] // entry["rows"] // 2
+    for index, slots in enumerate(rows):
+        group = ["A", "B", "B", "A"] if index % 2 == 0 else ["B", "A", "A", "B"]
+        assert slots == [DUMMY] + group * groups + [DUMMY], index
 
 
 def test_pair_rows_share_centroid(design):
@@ -141,17 +143,38 @@ def test_equal_ratios_are_symmetric():
 
 
 def test_single_unit_next_to_middle(design):
-    slots = primitives.plan(design, "mirror_p").rows[0][1:-1]
+    one_row = copy.deepcopy(design)
+    one_row["mirror_p"].pop("rows", None)
+    one_row["mirror_p"]["ratios"] = [1, 5]
+    slots = primitives.plan(one_row, "mirror_p").rows[0][1:-1]
     assert slots.count("D0") == 1
     middle = (len(slots) - 1) / 2
     assert abs(slots.index("D0") - middle) <= 0.5, slots
 
 
+def test_folded_bias_mirror_has_the_diode_at_its_centre(design):
+    entry = design["mirror_p"]
+    grid = [slots[1:-1] for slots in primitives.plan(design, "mirror_p").rows]
+    assert len(grid) == entry["rows"]
+    counts = Counter(name for slots in grid for name in slots if name != DUMMY)
+    assert counts == {f"D{k}": ratio for k, ratio in enumerate(entry["ratios"])}
+    found = [(row, column) for row, slots in enumerate(grid)
+             for column, name in enumerate(slots) if name == "D0"]
+    assert found == [((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)]
+
+
 def test_mirror_row_has_end_dummies(design):
+    assert len(primitives.plan(design, "mirror_n").rows) == 1
     for cell in ("mirror_n", "mirror_p"):
-        slots = primitives.plan(design, cell).rows[0]
-        assert slots[0] == slots[-1] == DUMMY
-        assert DUMMY not in slots[1:-1]
+        rows = primitives.plan(design, cell).rows
+        for slots in rows:
+            assert slots[0] == slots[-1] == DUMMY
+
+            # fillers that square a folded array sit at the row ends only
+            drawn = [index for index, name in enumerate(slots) if name != DUMMY]
+            assert drawn == list(range(drawn[0], drawn[-1] + 1)), slots
+        fillers = sum(slots[1:-1].count(DUMMY) for slots in rows)
+        assert fillers == len(rows) * (len(rows[0]) - 2) - sum(design[cell]["ratios"])
 
 
 # ---------------------------------------------------------------------------
@@ -205,3 +228,59 @@ def test_rppd_series_ends_and_dummies(design):
     assert [plan.ends[name] for name in plan.segments()] == [("R0", "R1"), ("R1", "R2"), ("R2", "R3")]
     assert plan.ends[DUMMY] == ("VSS", "VSS")
     assert plan.ports == ["R0", "R1", "R2", "R3", "VSS"]
+
+
+# ---------------------------------------------------------------------------
+# Folded mirror arrays
+# ---------------------------------------------------------------------------
+
+FOLDS = [([1, 5, 53], 5), ([1, 2, 53], 5), ([1, 5, 53], 3), ([2, 2, 4], 3),
+         ([3, 4], 2), ([1, 1, 1], 1), ([2, 6, 10], 4), ([5, 7, 9], 3)]
+
+
+@pytest.mark.parametrize("ratios, rows", FOLDS)
+def test_fold_keeps_fillers_at_row_ends(ratios, rows):
+    grid = primitives.fold(ratios, rows)
+    assert len(grid) == rows
+    for row in grid:
+        assert len(row) == len(grid[0])
+        assert None not in row[1:-1]
+    for device, count in enumerate(ratios):
+        assert sum(row.count(device) for row in grid) == count
+
+
+@pytest.mark.parametrize("ratios, rows", FOLDS)
+def test_fold_is_point_symmetric_for_even_counts(ratios, rows):
+    grid = primitives.fold(ratios, rows)
+    height, width = len(grid), len(grid[0])
+    for device, count in enumerate(ratios):
+        slots = [(r, c) for r in range(height) for c in range(width) if grid[r][c] == device]
+        mirrored = sum(1 for r, c in slots if grid[height - 1 - r][width - 1 - c] == device)
+        assert mirrored >= count - 1
+
+
+def test_fold_puts_the_smallest_odd_device_at_the_centre():
+    grid = primitives.fold([1, 5, 53], 5)
+    assert grid[2][len(grid[0]) // 2] == 0
+    grid = primitives.fold([53, 5, 1], 5)
+    assert grid[2][len(grid[0]) // 2] == 2
+
+
+def test_folded_mirror_plan_has_dummies_at_row_ends_only(design):
+    entry = dict(design["mirror_p"], rows=5)
+    plan = primitives.mirror_array("mirror_p", entry)
+    for row in plan.rows:
+        assert row[0] == DUMMY and row[-1] == DUMMY
+        inner = row[1:-1]
+        while inner and inner[0] == DUMMY:
+            inner = inner[1:]
+        while inner and inner[-1] == DUMMY:
+            inner = inner[:-1]
+        assert DUMMY not in inner
+
+
+@pytest.mark.parametrize("rows", [0, -1, True, 2.0, 1000])
+def test_mirror_rows_refused(design, rows):
+    entry = dict(design["mirror_p"], rows=rows)
+    with pytest.raises(ParameterError, match="rows"):
+        primitives.mirror_array("mirror_p", entry)

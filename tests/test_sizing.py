@@ -45,6 +45,14 @@ def test_record_is_sized_again_to_the_same_text(cut):
     assert sizing.record_text(design, notes) == RECORD.read_text()
 
 
+# Rz (1.6 kOhm) is below one segment at RZ_MAX_L (3.2 kOhm), so the least
+# count sets the segments.
+def test_rz_takes_two_segments_at_least(cut):
+    design, _, _ = cut
+    assert sizing.RZ_LEAST_SEGMENTS == 2
+    assert design.rz_segments == sizing.RZ_LEAST_SEGMENTS
+
+
 def test_drift_stays_within_60_uv(cut):
     _, _, notes = cut
     drift = notes["drift"]
@@ -196,9 +204,11 @@ def test_other_kit_fails(tmp_path):
 # ---------------------------------------------------------------------------
 # False operating points
 # ---------------------------------------------------------------------------
-# A nodeset of 1 MV on CZ leads ngspice to a false point with no error line.
-# The sizing runs must refuse it rather than take its offset or headroom.
-FALSE_START = ".nodeset v(xop.cz)=1e6"
+# Tolerances of 1 kV and 1 kA let ngspice stop at its first iterate, a false
+# point with no error line. The sizing runs must refuse it rather than take
+# its offset or headroom. A nodeset of 1 MV on CZ no longer serves, because
+# with Rz in two segments ngspice warns of a singular matrix at RZ1.
+FALSE_START = ".option vntol=1e3 reltol=1e3 abstol=1e3"
 
 
 def test_drift_run_refuses_a_false_point(tmp_path, monkeypatch):

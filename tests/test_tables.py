@@ -323,6 +323,32 @@ def test_bad_sweep_file_fails(case, message, tmp_path):
 # ---------------------------------------------------------------------------
 # Rebuild
 # ---------------------------------------------------------------------------
+GZIP_HEADER = bytes.fromhex("1f8b 0800 00000000 02 ff")
+TEXT        = b"# kit ihp-sg13g2\nprocess\ttemp\n" * 40
+
+
+def test_gzip_header_is_fixed():
+    data = tables.gzip_bytes(TEXT)
+    assert data[:10] == GZIP_HEADER
+    assert gzip.decompress(data) == TEXT
+    assert data[10:] == gzip.compress(TEXT, compresslevel=9, mtime=0)[10:]
+    for device in DEVICES:
+        assert (FOLDER / f"{device}.tsv.gz").read_bytes()[:10] == GZIP_HEADER, device
+
+
+@pytest.mark.parametrize("os_byte", [3, 255])
+def test_gzip_bytes_ignore_pythons_os_byte(os_byte, monkeypatch):
+    wanted = tables.gzip_bytes(TEXT)
+    compress = gzip.compress
+
+    def other_python(data, compresslevel=9, *, mtime=None):
+        member = compress(data, compresslevel, mtime=mtime)
+        return member[:9] + bytes([os_byte]) + member[10:]
+
+    monkeypatch.setattr(gzip, "compress", other_python)
+    assert tables.gzip_bytes(TEXT) == wanted
+
+
 def test_rebuild_gives_the_committed_bytes(tmp_path):
     command = [sys.executable, "-m", "overtrim.tables",
                "--out", str(tmp_path / "out"), "--work", str(tmp_path / "work")]

@@ -1,11 +1,23 @@
 # ============================================================================
-# __init__.py    command line shared by the own checks
+# __init__.py    record and command line shared by the own checks
 # ============================================================================
 
 import argparse
 import sys
 
-from overtrim import record
+from overtrim import opamp, record
+
+
+def load(path):
+    """A primitives record as its table of cells, or an op-amp record as its design.
+
+    A record holding an [opamp] table is the op-amp's, and is read and
+    checked as such, so the record alone decides which checks run.
+    """
+    cells = record.load(path)
+    if opamp.CELL in cells:
+        return opamp.load(path)
+    return cells
 
 
 def main(argv, program, description, check, unreadable):
@@ -20,7 +32,7 @@ def main(argv, program, description, check, unreadable):
     parser.add_argument("inputs", nargs="+", metavar="input")
     options = parser.parse_args(argv)
     try:
-        design = record.load(options.record)
+        design = load(options.record)
     except record.RecordError as error:
         print(f"error {error}", file=sys.stderr)
         return 2

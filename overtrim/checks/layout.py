@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from overtrim import checks, primitives, record
-from overtrim.extract import ExtractError, centroid, rows, trace
+from overtrim import checks, opamp, primitives, record
+from overtrim.extract import ExtractError, centroid, rows, trace, units
 
 # ---------------------------------------------------------------------------
 # Rules
@@ -156,13 +156,17 @@ def _fault(body, rings):
     return None
 
 
-def check_rings(plan, traced):
-    cell, dbu = plan.cell, traced.dbu
+def check_rings(plan, traced, cell=None, wanted=None):
+    """Every body in a closed ring of its kind and net; wanted kinds default to the plan's."""
+    cell = cell or plan.cell
+    wanted = wanted or [plan.kind]
+    dbu = traced.dbu
     bodies = find_bodies(traced)
     kinds = sorted({body.kind for body in bodies})
-    if plan.kind not in kinds:
+    absent = [kind for kind in wanted if kind not in kinds]
+    if absent:
         return Result(cell, "guard ring", False,
-                      f"guard ring not checked, no {plan.kind} device found "
+                      f"guard ring not checked, no {' or '.join(absent)} device found "
                       f"(found: {', '.join(kinds) or 'none'})")
 
     rings = find_rings(traced)
@@ -206,9 +210,11 @@ def separation(first, second):
     return math.dist(centroid(first), centroid(second))
 
 
-def check_centroids(plan, traced):
-    cell, dbu = plan.cell, traced.dbu
-    nets = plan.nets["A"]["g"], plan.nets["B"]["g"]
+def check_centroids(plan, traced, cell=None, nets=None):
+    """A and B halves of a pair plan; cell and gate nets default to the plan's."""
+    cell = cell or plan.cell
+    nets = nets or (plan.nets["A"]["g"], plan.nets["B"]["g"])
+    dbu = traced.dbu
     halves = [[item for item in traced.transistors if item.gate == net] for net in nets]
     pair = f"{nets[0]} and {nets[1]}"
     for net, half in zip(nets, halves):
@@ -256,8 +262,140 @@ def check_centroids(plan, traced):
 
 
 # ---------------------------------------------------------------------------
+# Centroids of the op-amp's bias array
+# ---------------------------------------------------------------------------
+# The devices whose gate is the bias diode's share one array, and each is
+# told apart by the label of its drain. Each device's centroid may lie one
+# unit pitch further from the array's centre than its count forces. A device
+# of even count can sit on the centre in mirrored pairs, so its limit is one
+# pitch. One of odd count n keeps a unit out of the pairs, which at best
+# takes the unit slot nearest the centre, at r, so its limit is one pitch
+# plus r / n. A 1-unit device thus passes in that slot or one beside it in
+# its row, and fails a row away, because a row is taller than a pitch.
+
+def _bias_devices(design):
+    """Names, drain nets and counts of the devices on the bias diode's gate, fewest first."""
+    gate = opamp.DEVICES["m8"][2][1]
+    found = [(name.upper(), nets[0], design.devices[name].units)
+             for name, (_, _, nets) in opamp.DEVICES.items() if nets[1] == gate]
+    return gate, opamp.DEVICES["m8"][2][2], sorted(found, key=lambda item: (item[2], item[0]))
+
+
+def _units(count):
+    return f"{count} unit" + ("s" if count != 1 else "")
+
+
+def _pitch(group):
+    """Smallest x step between neighbouring units of one row (dbu), None when no row has two."""
+    tolerance = min(unit.finger_w for unit in group) / group[0].dbu / 2
+    steps = []
+    ordered = sorted(group, key=lambda unit: -unit.centroid[1])
+    row = [ordered[0]]
+    for unit in ordered[1:] + [None]:
+        if unit is not None and row[0].centroid[1] - unit.centroid[1] <= tolerance:
+            row.append(unit)
+            continue
+        xs = sorted(item.centroid[0] for item in row)
+        steps += [second - first for first, second in zip(xs, xs[1:]) if second - first > 0]
+        row = [unit]
+    return min(steps, default=None)
+
+
+def check_bias(design, traced):
+    cell, dbu = opamp.CELL, traced.dbu
+    gate, rail, devices = _bias_devices(design)
+
+    def untaken(text):
+        return Result(cell, "bias centroid", False, f"centroid of the bias array not taken, {text}")
+
+    try:
+        found = units(traced)
+    except ExtractError as error:
+        return untaken(str(error))
+    array = [unit for unit in found if unit.gate == gate]
+    if not array:
+        return untaken(f"no unit with gate {gate}")
+
+    # Devices told apart by the labels of their drains
+    groups = {}
+    for unit in array:
+        drains = [net for net in unit.nets if net != rail]
+        if len(drains) != 1:
+            x, y = unit.centroid_um
+            return untaken(f"the unit at ({x:.3f}, {y:.3f}) um has channel nets "
+                           f"{', '.join(unit.nets)}, not {rail} and one drain")
+        groups.setdefault(drains[0], []).append(unit)
+
+    wanted = {drain: (name, count) for name, drain, count in devices}
+    stray = sorted(set(groups) - set(wanted))
+    if stray:
+        return untaken(f"units with gate {gate} drive {', '.join(stray)}, not a drain of the "
+                       f"record (an unlabelled net shows as $N)")
+    for name, drain, count in devices:
+        have = len(groups.get(drain, []))
+        if have != count:
+            return untaken(f"{name} (drain {drain}) has {_units(have)}, the record {count}")
+
+    pitch = _pitch(array)
+    if pitch is None:
+        return untaken("no two units share a row, so there is no unit pitch")
+
+    # Distances from the array's centre, against each device's limit
+    centre = centroid([finger for unit in array for finger in unit.fingers])
+    nearest = min(math.dist(unit.centroid, centre) for unit in array)
+    distances, limits = {}, {}
+    for name, drain, count in devices:
+        distances[name] = math.dist(centroid([finger for unit in groups[drain]
+                                              for finger in unit.fingers]), centre)
+        limits[name] = pitch + (nearest / count if count % 2 else 0.0)
+    worst = max(distances, key=lambda name: (distances[name] / limits[name], name))
+    off = [name for name in distances if distances[name] > limits[name] + SLACK]
+    figures = {"pitch": pitch * dbu, "centre": (centre[0] * dbu, centre[1] * dbu),
+               "nearest": nearest * dbu, "worst": worst, "off": off,
+               "distances": {name: value * dbu for name, value in distances.items()},
+               "limits": {name: value * dbu for name, value in limits.items()}}
+
+    def shown(name):
+        return f"{name} {distances[name] * dbu:.3f} um of {limits[name] * dbu:.3f} um"
+
+    # A pass line leaves out the word "centroid", as the pair's does.
+    if not off:
+        counts = ", ".join(f"{name} {count}" for name, _, count in devices)
+        return Result(cell, "bias centroid", True,
+                      f"bias array on {gate} ({counts} units) balanced, from its centre "
+                      f"{', '.join(shown(name) for name, _, _ in devices)} allowed, unit "
+                      f"pitch {pitch * dbu:.3f} um, worst {worst}", figures)
+
+    drain, count = next((drain, count) for name, drain, count in devices if name == worst)
+    others = ", ".join(shown(name) for name, _, _ in devices if name != worst)
+    return Result(cell, "bias centroid", False,
+                  f"centroid of {worst} ({_units(count)}, drain {drain}) "
+                  f"{distances[worst] * dbu:.3f} um from the bias array's centre, limit "
+                  f"{limits[worst] * dbu:.3f} um, unit pitch {pitch * dbu:.3f} um; "
+                  f"{len(off)} of {len(devices)} devices off; {others}", figures)
+
+
+# ---------------------------------------------------------------------------
 # One cell, and the command line
 # ---------------------------------------------------------------------------
+
+def _body_kinds(design):
+    """Kinds of body the op-amp record draws."""
+    kinds = {device.kind for device in design.devices.values()}
+    return sorted(kinds | {"cmim", "rppd"})
+
+
+def check_opamp(design, traced):
+    """Rings of every body, the input pair's centroids and the bias array's."""
+    try:
+        pair = primitives.plan(opamp.primitive_record(design), "pair_p")
+    except record.RecordError as error:
+        raise InputError(f"{traced.path}: {error}") from None
+    gates = tuple(opamp.DEVICES[name][2][1] for name in ("m1", "m2"))
+    return [check_rings(None, traced, opamp.CELL, _body_kinds(design)),
+            check_centroids(pair, traced, opamp.CELL, gates),
+            check_bias(design, traced)]
+
 
 def check_gds(design, path):
     """Results of the checks of one GDS; InputError when it cannot be read or placed."""
@@ -265,6 +403,11 @@ def check_gds(design, path):
         traced = trace(path, flat=True, gate_labels=False)
     except ExtractError as error:
         raise InputError(str(error)) from None
+    if isinstance(design, opamp.Design):
+        if traced.top.name != opamp.CELL:
+            raise InputError(f"{path}: cell {traced.top.name} is checked against an op-amp "
+                             f"record, which describes cell {opamp.CELL} alone")
+        return check_opamp(design, traced)
     try:
         plan = primitives.plan(design, traced.top.name)
     except record.RecordError as error:

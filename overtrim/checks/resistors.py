@@ -2,14 +2,15 @@
 # resistors.py    extracted rppd bodies against the design record
 # ============================================================================
 
+import dataclasses
 import re
 import sys
 from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from overtrim import checks, primitives, record
-from overtrim.primitives import ResPlan
+from overtrim import checks, opamp, primitives, record
+from overtrim.primitives import DUMMY, ResPlan
 from overtrim.record import RecordError
 
 MODEL     = "rppd"
@@ -98,7 +99,7 @@ def number(text):
     return float(match.group(1)) * scale
 
 
-def _statements(text, path):
+def statements(text, path):
     statements = []
     for line_number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
@@ -116,7 +117,7 @@ def _statements(text, path):
             for line_number, line in statements]
 
 
-def _cell_body(statements, path, cell):
+def cell_body(statements, path, cell):
     """Statements directly inside the cell's .subckt, and every subcircuit name in the file."""
     defined = set()
     body = None
@@ -180,6 +181,11 @@ def _value(parameters, key, where, default=None):
         raise NetlistError(f"{where}: rppd {key}: {error}") from None
 
 
+def net_of(node):
+    """Net of a node; extraction with wire resistance names the pieces of a net NET__PIECE."""
+    return node.split("__")[0].upper()
+
+
 def _rppd(name, nodes, parameters, where):
     if len(nodes) != NODES:
         raise NetlistError(f"{where}: rppd {name} has {len(nodes)} nodes, not {NODES} "
@@ -193,8 +199,8 @@ def _rppd(name, nodes, parameters, where):
     if copies < 1 or copies != int(copies):
         raise NetlistError(f"{where}: rppd {name} has m = {copies:g}, not a whole count")
 
-    ends = tuple(sorted(node.upper() for node in nodes[:2]))
-    resistor = Resistor(name, ends, nodes[2].upper(), width * METRE, length * METRE, bends)
+    ends = tuple(sorted(net_of(node) for node in nodes[:2]))
+    resistor = Resistor(name, ends, net_of(nodes[2]), width * METRE, length * METRE, bends)
     return [resistor] * int(copies)
 
 
@@ -207,8 +213,12 @@ def read_netlist(path, cell):
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise NetlistError(f"{path}: can't be read ({error})") from None
+    return read_text(text, path, cell)
 
-    body, defined = _cell_body(_statements(text, path), path, cell)
+
+def read_text(text, path, cell):
+    """rppd instances of the cell's subcircuit in a netlist text; path names it in errors."""
+    body, defined = cell_body(statements(text, path), path, cell)
     resistors = []
     for line_number, tokens in body:
         where = f"{path}:{line_number}"
@@ -287,12 +297,29 @@ def compare(plan, resistors):
     return report
 
 
+def opamp_plan(design):
+    """The op-amp's rppd array: segments as its netlist joins them, dummies as drawn."""
+    schematic = read_text(opamp.netlist(design, "the op-amp record"), "op-amp netlist", opamp.CELL)
+    drawn = primitives.plan(opamp.primitive_record(design), "rz_array")
+    segments = drawn.segments()
+    if len(schematic) != len(segments):
+        raise RecordError(f"{opamp.CELL}: the netlist has {len(schematic)} rppd, the rz array "
+                          f"draws {len(segments)} segments")
+    ends = dict(zip(segments, (resistor.ends for resistor in schematic)))
+    ends[DUMMY] = drawn.ends[DUMMY]
+    return dataclasses.replace(drawn, cell=opamp.CELL, ends=ends)
+
+
 def check(design, netlist):
     """Report for the cell named by the netlist file (build/extracted/CELL.spice)."""
     path = Path(netlist)
     cell = path.stem
-    plan = primitives.plan(design, cell)
-    return compare(plan, read_netlist(path, cell))
+    if not isinstance(design, opamp.Design):
+        return compare(primitives.plan(design, cell), read_netlist(path, cell))
+    if cell != opamp.CELL:
+        raise RecordError(f"{path}: cell {cell} is checked against an op-amp record, which "
+                          f"describes cell {opamp.CELL} alone")
+    return compare(opamp_plan(design), read_netlist(path, cell))
 
 
 # ---------------------------------------------------------------------------

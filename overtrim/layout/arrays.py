@@ -28,6 +28,8 @@ PAD_TOP      = 0.53
 STUB_WIDTH   = 0.30
 BAR_BOTTOM   = -0.40
 BAR_TOP      = -0.14
+TAP_ROOM     = 1.20
+TAP_WIDTH    = 0.60
 
 
 class Track:
@@ -47,7 +49,10 @@ class Row:
         self.slots = slots
         self.pitch = pitch
         self.height = plan.finger_w
-        used = [plan.nets[device] for device in slots if device != DUMMY]
+
+        # every row carries the tracks of the whole array, so that mirrored
+        # rows meet on the same source track whatever devices each row holds
+        used = [plan.nets[device] for row in plan.rows for device in row if device != DUMMY]
         self.gate_nets = list(dict.fromkeys(nets["g"] for nets in used))
         self.channel_nets = (list(dict.fromkeys(nets["d"] for nets in used))
                              + list(dict.fromkeys(nets["s"] for nets in used)))
@@ -62,6 +67,14 @@ class Row:
         return next(track.y for track in tracks if track.net == net)
 
     def draw(self):
+        # a dummy is tied off outwards along its row, so only dummies may lie
+        # between it and the row's end
+        for column, device in enumerate(self.slots):
+            if device == DUMMY:
+                outside = self.slots[:column] if self._outward(column) < 0 else self.slots[column + 1:]
+                if any(other != DUMMY for other in outside):
+                    raise ValueError(f"{self.plan.cell}: dummy in slot {column} of "
+                                     f"{self.slots} lies between units")
         pcell = PCELLS[self.plan.kind]
         for column, device in enumerate(self.slots):
             placed = self.kit.place(self.cell, pcell, self.plan.finger_w, self.plan.l,
@@ -123,7 +136,24 @@ class Row:
         return low, high
 
 
-def draw(layout, plan):
+class Block:
+    """An array drawn without its ring, for a ring that the assembly shares."""
+
+    def __init__(self, cell, inner, spines, straps, rail):
+        self.cell = cell
+        self.inner = inner
+        self.spines = spines
+        self.straps = straps
+        self.rail = rail
+
+
+def draw(layout, plan, ring=True):
+    """Draw the array in its own guard ring with pins, or bare for an assembly.
+
+    A bare array (ring=False) takes Metal1 spines where the ring's sides would
+    be, draws no well, oxide or pins, straps every net on Metal3 at both
+    sides, and returns a Block.
+    """
     kit = Kit(layout)
     top = layout.create_cell(plan.cell)
     router = Router(kit, top)
@@ -137,7 +167,7 @@ def draw(layout, plan):
     # ---------------------------------------------------------------------
     # Stack rows, odd rows mirrored onto the row above
     # ---------------------------------------------------------------------
-    offsets = []
+    offsets, taps = [], []
     for index, row in enumerate(rows):
         if index == 0:
             offsets.append(0.0)
@@ -145,9 +175,13 @@ def draw(layout, plan):
             shared = row.channel_tracks[-1].y
             offsets.append(snap(offsets[-1] + 2 * shared))
         else:
+            # rows meet gate to gate over a tap strip, so that no unit lies
+            # further than a row from a well or substrate tie (LU.a)
             above = rows[index - 1]
             lowest_gate = offsets[-1] - above.gate_tracks[-1].y
-            offsets.append(snap(lowest_gate - TRACK_PITCH - row.gate_tracks[-1].y))
+            gap = TRACK_PITCH + TAP_ROOM
+            taps.append(snap(lowest_gate - gap / 2, 0.005))
+            offsets.append(snap(lowest_gate - gap - row.gate_tracks[-1].y))
     placements = []
     for index, row in enumerate(rows):
         mirror = index % 2 == 1
@@ -171,16 +205,30 @@ def draw(layout, plan):
     # ---------------------------------------------------------------------
     # Strap zones and ring
     # ---------------------------------------------------------------------
-    strapped = [net for net in tracks if len(tracks[net]) > 1]
+    if ring:
+        strapped = [net for net in tracks if len(tracks[net]) > 1]
+    else:
+        strapped = [net for net in tracks if net != plan.rail]
     width = len(rows[0].slots) * pitch - UNIT_GAP
     zone = STRAP_INSET + len(strapped) * STRAP_PITCH
     left_edge, right_edge = -zone, width + zone
     inner = (snap(left_edge - RING_MARGIN), snap(min(lows) - RING_MARGIN),
              snap(right_edge + RING_MARGIN), snap(max(highs) + RING_MARGIN))
-    ring = rings.guard_ring(router, "nwell" if plan.kind == "pmos" else "substrate", inner)
-    if ring.net != plan.rail:
-        raise RuntimeError(f"{plan.cell}: ring net {ring.net} is not the rail {plan.rail}")
-    ring_left, ring_right = ring.side_centre("left"), ring.side_centre("right")
+    tie = "nwell" if plan.kind == "pmos" else "substrate"
+    if ring:
+        ring = rings.guard_ring(router, tie, inner)
+        if ring.net != plan.rail:
+            raise RuntimeError(f"{plan.cell}: ring net {ring.net} is not the rail {plan.rail}")
+        ring_left, ring_right = ring.side_centre("left"), ring.side_centre("right")
+    else:
+        ring_left = snap(inner[0] - rings.RING_WIDTH / 2, 0.005)
+        ring_right = snap(inner[2] + rings.RING_WIDTH / 2, 0.005)
+        for x in (ring_left, ring_right):
+            rings.tap_strip(router, tie, (x - rings.RING_WIDTH / 2, inner[1],
+                                          x + rings.RING_WIDTH / 2, inner[3]))
+    for y in taps:
+        rings.tap_strip(router, tie, (ring_left + rings.RING_WIDTH / 2, y - TAP_WIDTH / 2,
+                                      ring_right - rings.RING_WIDTH / 2, y + TAP_WIDTH / 2))
 
     # ---------------------------------------------------------------------
     # Tracks, straps, dummies
@@ -194,7 +242,7 @@ def draw(layout, plan):
             else:
                 router.box("Metal2", left_edge, y - TRACK_WIDTH / 2, right_edge, y + TRACK_WIDTH / 2)
 
-    straps = {}
+    straps, straps_all = {}, {}
     for k, net in enumerate(strapped):
         ys = sorted(tracks[net])
         for x in (-STRAP_INSET - (k + 0.5) * STRAP_PITCH, width + STRAP_INSET + (k + 0.5) * STRAP_PITCH):
@@ -203,6 +251,7 @@ def draw(layout, plan):
             for y in ys:
                 router.via(x, y, "Metal2", "Metal3")
             straps.setdefault(net, (x, ys))
+            straps_all.setdefault(net, []).append((x, ys))
 
     for row, offset, mirror in placements:
         for outward, y0, y1, x_from in row.dummy_bars:
@@ -213,8 +262,10 @@ def draw(layout, plan):
     # ---------------------------------------------------------------------
     # Implants and oxide over the units
     # ---------------------------------------------------------------------
-    units = db.Region()
+    # pSD covers each row on its own, so that it stays off the tap strips
+    # between rows, which are n-type ties in the well
     for row, offset, mirror in placements:
+        units = db.Region()
         for _, placed in row.devices:
             box = placed.activ
             if mirror:
@@ -222,9 +273,12 @@ def draw(layout, plan):
             else:
                 box = box.moved(db.Vector(0, um(offset)))
             units.insert(box)
-    area = units.bbox()
-    if plan.kind == "pmos":
-        top.shapes(kit.layer("pSD")).insert(area.enlarged(um(PSD_MARGIN[0]), um(PSD_MARGIN[1])))
+        if plan.kind == "pmos":
+            area = units.bbox()
+            top.shapes(kit.layer("pSD")).insert(area.enlarged(um(PSD_MARGIN[0]), um(PSD_MARGIN[1])))
+    if not ring:
+        sides = {net: [(x, ys) for x, ys in straps_all.get(net, [])] for net in strapped}
+        return Block(top, inner, (ring_left, ring_right), sides, plan.rail)
     outer = ring.outer
     router.box("ThickGateOx", outer[0] - TGO_MARGIN, outer[1] - TGO_MARGIN,
                outer[2] + TGO_MARGIN, outer[3] + TGO_MARGIN)

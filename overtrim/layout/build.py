@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import klayout.db as db  # noqa: E402
 
-from overtrim import primitives, record  # noqa: E402
-from overtrim.layout import arrays, passives  # noqa: E402
+from overtrim import opamp, primitives, record  # noqa: E402
+from overtrim.layout import arrays, assembly, passives  # noqa: E402
 
 DRAW = {
     "abba_pair":    arrays.draw,
@@ -22,10 +22,12 @@ DRAW = {
 
 
 def build(record_path, cell, out):
-    design = record.load(record_path)
-    plan = primitives.plan(design, cell)
     layout = db.Layout()
-    DRAW[plan.primitive](layout, plan)
+    if cell == opamp.CELL:
+        assembly.draw(layout, opamp.load(record_path))
+    else:
+        plan = primitives.plan(record.load(record_path), cell)
+        DRAW[plan.primitive](layout, plan)
     target = Path(out)
     target.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(target))
@@ -39,7 +41,7 @@ def main():
         sys.exit(2)
     try:
         build(given["design"], given["cell"], given["out"])
-    except record.RecordError as error:
+    except (record.RecordError, assembly.LayoutError) as error:
         sys.stderr.write(f"build: {error}\n")
         sys.exit(1)
 

@@ -53,7 +53,7 @@ def _bus_room(plan, kit, unit):
                              f"is {plate.width() * DBU:g} um wide, under {TOP_WIDTH:g} um")
 
 
-def draw_cmim(layout, plan):
+def draw_cmim(layout, plan, pins=True):
     kit = Kit(layout)
     top = layout.create_cell(plan.cell)
     router = Router(kit, top)
@@ -158,11 +158,17 @@ def draw_cmim(layout, plan):
     # ---------------------------------------------------------------------
     # Pins
     # ---------------------------------------------------------------------
+    x, y = x0(1) - margin, y0(1) + side / 2
+    router.box("Metal5", x, y - PIN_SIZE / 2, x + PIN_SIZE, y + PIN_SIZE / 2)
+    top.terminals = {name: (spine_x[name], min(ys), max(ys)) for name, ys in spans.items()}
+    top.terminals[plan.bottom] = (x + PIN_SIZE / 2, y, y)
+    top.ring = ring
+    if not pins:
+        return top
     for name, ys in spans.items():
         x, y = spine_x[name], max(ys)
         router.pin("TopMetal1", name, x - half, y - half, x + half, y + half)
     x, y = x0(1) - margin, y0(1) + side / 2
-    router.box("Metal5", x, y - PIN_SIZE / 2, x + PIN_SIZE, y + PIN_SIZE / 2)
     router.pin("Metal5", plan.bottom, x, y - PIN_SIZE / 2, x + PIN_SIZE, y + PIN_SIZE / 2)
     router.pin("Metal1", plan.rail, ring.outer[0], inner[1], inner[0], inner[1] + 2.0)
     return top
@@ -201,7 +207,7 @@ def _tie(router, x, y, side, direction):
 # rppd segment array
 # ---------------------------------------------------------------------------
 
-def draw_rppd(layout, plan):
+def draw_rppd(layout, plan, pins=True):
     kit = Kit(layout)
     top = layout.create_cell(plan.cell)
     router = Router(kit, top)
@@ -263,6 +269,10 @@ def draw_rppd(layout, plan):
     # ---------------------------------------------------------------------
     # Pins
     # ---------------------------------------------------------------------
+    top.terminals = labels
+    top.ring = ring
+    if not pins:
+        return top
     for net in plan.ports:
         if net == plan.rail:
             router.pin("Metal1", net, ring.outer[0], inner[1], inner[0], inner[1] + 2.0)

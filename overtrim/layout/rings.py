@@ -73,3 +73,16 @@ def guard_ring(router, kind, inner):
         router.box("NWell", outer[0] - NWELL_OUTSET, outer[1] - NWELL_OUTSET,
                    outer[2] + NWELL_OUTSET, outer[3] + NWELL_OUTSET)
     return Ring(inner, outer, KINDS[kind])
+
+
+def tap_strip(router, kind, box):
+    """A straight tap of Activ, contacts and Metal1 over box (um), on the ring's net."""
+    if kind not in KINDS:
+        raise ValueError(f"tap kind = {kind!r}: must be one of {', '.join(KINDS)}")
+    x0, y0, x1, y1 = box
+    router.box("Activ", x0, y0, x1, y1)
+    router.box("Metal1", x0, y0, x1, y1)
+    _contacts(router, x0, y0, x1, y1)
+    if kind == "substrate":
+        router.box("pSD", x0 - PSD_OVERLAP, y0 - PSD_OVERLAP, x1 + PSD_OVERLAP, y1 + PSD_OVERLAP)
+    return KINDS[kind]

@@ -10,6 +10,10 @@ VINP  inp 0 1.2
 XDUT vdd 0 inp out out ibias opamp
 CL   out 0 5p
 
+* start near the follower's operating point, RZ1 included, because
+* without it the first Newton step meets a singular matrix inside the rppd
+.nodeset v(out)=1.2 v(xdut.x1)=0.95 v(xdut.rz1)=0.95 v(xdut.cz)=0.95 v(xdut.da)=0.95
+
 .control
 op
 let tail_unit_ua   = @n.xdut.xm5_1.nsg13_hv_pmos[ids] * 1e6

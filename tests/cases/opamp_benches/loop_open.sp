@@ -18,6 +18,10 @@ CL   out 0 5p
 LFB  out inn 1g
 CIN  inn drive 1
 
+* start near the follower's operating point, RZ1 included, because
+* without it the first Newton step meets a singular matrix inside the rppd
+.nodeset v(out)=1.2 v(xdut.x1)=0.95 v(xdut.rz1)=0.95 v(xdut.cz)=0.95 v(xdut.da)=0.95
+
 .control
 ac dec 50 1 10g
 let loop = -v(out) / v(inn)

@@ -17,6 +17,10 @@ CL     out 0 5p
 * the whole offset, so the operating point is solved more tightly.
 .option reltol=1e-5
 
+* start near the operating point, RZ1 included, because without it the
+* first Newton step meets a singular matrix inside the rppd at some corners
+.nodeset v(out)=1.65 v(xdut.x1)=0.95 v(xdut.rz1)=0.95 v(xdut.cz)=0.95 v(xdut.da)=0.95
+
 .control
 op
 let offset_uv = (v(inn) - v(inp)) * 1e6

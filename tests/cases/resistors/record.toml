@@ -7,7 +7,7 @@
 [rz_array]
 primitive  = "rppd_array"
 w          = 1.0
-l          = 3.4
+l          = 3.04
 segments   = 2
 connection = "series"
 
