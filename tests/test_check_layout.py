@@ -8,13 +8,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 import klayout_run
+from edits import Drawing
 from overtrim import primitives, record
 from overtrim.checks.layout import InputError, check_gds, main
-from overtrim.layout.kit import LAYERS
 
 ROOT   = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "primitives.toml"
@@ -71,21 +70,6 @@ layout.write(out)
 """
 
 
-class Drawing:
-    def __init__(self, cell):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(cell)
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(db.Box(x0, y0, x1, y1))
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.layout.layer(*LAYERS[f"{layer}.text"])).insert(db.Text(text, x, y))
-
-    def write(self, path):
-        self.layout.write(str(path))
-        return path
 
 
 def transistor(drawing, x, y, gate, labels=True):

@@ -10,16 +10,16 @@ import sys
 import tomllib
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
+import edits
 import klayout_run
+from edits import adding, resize, without
 from overtrim import checks, opamp
 from overtrim.checks import resistors
 from overtrim.checks.layout import InputError, check_gds, find_rings
 from overtrim.checks.resistors import NetlistError
 from overtrim.extract import trace
-from overtrim.layout.kit import LAYERS
 from overtrim.record import RecordError
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -58,17 +58,9 @@ DRAINS = {"8": "IBIAS", "5": "TAIL", "7": "OUT", "x": "X9", "?": None}
 HALVES = {"A": ("INN", "DA"), "B": ("INP", "X1")}
 
 
-class Drawing:
+class Drawing(edits.Drawing):
     def __init__(self, cell="opamp"):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(cell)
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(db.Box(x0, y0, x1, y1))
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.layout.layer(*LAYERS[f"{layer}.text"])).insert(db.Text(text, x, y))
+        super().__init__(cell)
 
     def contact(self, x, y, net):
         self.box("Cont", x - 80, y - 80, x + 80, y + 80)
@@ -106,9 +98,6 @@ class Drawing:
         if kind == "substrate":
             self.box("pSD", box[0] - 100, box[1] - 100, box[2] + 100, box[3] + 100)
 
-    def write(self, path):
-        self.layout.write(str(path))
-        return path
 
 
 def bias_y(row, rows):
@@ -517,24 +506,6 @@ def netlist(tmp_path, text, cell="opamp"):
     return path
 
 
-def resize(text, name, **sizes):
-    lines = []
-    for line in text.splitlines():
-        if line.split()[:1] == [name]:
-            for key, value in sizes.items():
-                line = re.sub(rf"\b{key}=\S+", f"{key}={value:.6g}u", line)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def without(text, name):
-    return "\n".join(line for line in text.splitlines() if line.split()[:1] != [name]) + "\n"
-
-
-def adding(text, line):
-    return text.replace(".ends opamp", f"{line}\n.ends opamp")
-
-
 def report(tmp_path, text, record_path=RECORD):
     return resistors.check(checks.load(record_path), netlist(tmp_path, text))
 
@@ -581,7 +552,7 @@ MISPLACED = {
     "missing":   (without(NETLIST, "X229"),
                   ["rppd between RZ1 and X1: 0 found (none), record 1 (1 missing)"]),
     "extra":     (adding(NETLIST, "X300 rz1__label0xt9 cz__label6xt9 VSS__label2xt40 rppd "
-                                  "l=3.04u w=1u b=0"),
+                                  "l=3.04u w=1u b=0", "opamp"),
                   ["rppd between CZ and RZ1: 2 found (X133, X300), record 1 (1 extra)"]),
     "bypass":    (NETLIST.replace("X229 x1__label5xt17 rz1__label0xt0", "X229 x1__label5xt17 cz"),
                   ["rppd X229 between CZ and X1: the record has no rppd between these nets",

@@ -2,13 +2,13 @@
 # test_check_resistors.py    rppd sizes of extracted netlists against the record
 # ============================================================================
 
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from edits import adding, resize, without
 from overtrim import record
 from overtrim.checks import resistors
 from overtrim.checks.resistors import NetlistError
@@ -46,25 +46,6 @@ def run_check(*netlists, record_path=RECORD):
     command = [sys.executable, "-m", "overtrim.checks.resistors", str(record_path)]
     return subprocess.run(command + [str(path) for path in netlists], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
-
-
-def resize(text, name, **sizes):
-    """Netlist with new w or l (in um) on one instance line."""
-    lines = []
-    for line in text.splitlines():
-        if line.split()[:1] == [name]:
-            for key, value in sizes.items():
-                line = re.sub(rf"\b{key}=\S+", f"{key}={value:.6g}u", line)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def without(text, name):
-    return "\n".join(line for line in text.splitlines() if line.split()[:1] != [name]) + "\n"
-
-
-def adding(text, line):
-    return text.replace(".ends rz_array", f"{line}\n.ends rz_array")
 
 
 def failures(design, path):
@@ -210,7 +191,7 @@ def test_missing_dummy_fails(design, tmp_path):
 
 
 def test_extra_segment_fails(design, tmp_path):
-    text = adding(RZ_ARRAY, "X9 R2 R1 VSS rppd l=3.04u w=1u b=0")
+    text = adding(RZ_ARRAY, "X9 R2 R1 VSS rppd l=3.04u w=1u b=0", "rz_array")
     assert failures(design, netlist(tmp_path, "rz_array", text)) == [
         "rppd between R1 and R2: 2 found (X0, X9), record 1 (1 extra)"]
 
@@ -290,8 +271,8 @@ GARBLED = {
     "half_multiplier":    RZ_ARRAY.replace("X1 R1 R0 VSS rppd l=3.04u w=1u b=0",
                                            "X1 R1 R0 VSS rppd l=3.04u w=1u b=0 m=0.5"),
     "leading_plus":       "+ R0 R1\n" + RZ_ARRAY,
-    "r_element":          adding(RZ_ARRAY, "R5 R0 R1 rppd l=3.04u w=1u"),
-    "hierarchy":          adding(RZ_ARRAY, "X8 R0 R1 VSS segment") +
+    "r_element":          adding(RZ_ARRAY, "R5 R0 R1 rppd l=3.04u w=1u", "rz_array"),
+    "hierarchy":          adding(RZ_ARRAY, "X8 R0 R1 VSS segment", "rz_array") +
                           ".subckt segment A B S\nX0 A B S rppd l=3.04u w=1u\n.ends segment\n",
 }
 

@@ -9,7 +9,7 @@ from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from overtrim import checks, opamp, primitives, record
+from overtrim import checks, opamp, primitives
 from overtrim.primitives import DUMMY, ResPlan
 from overtrim.record import RecordError
 

@@ -150,9 +150,9 @@ class Block:
 def draw(layout, plan, ring=True):
     """Draw the array in its own guard ring with pins, or bare for an assembly.
 
-    A bare array (ring=False) takes Metal1 spines where the ring's sides would
-    be, draws no well, oxide or pins, straps every net on Metal3 at both
-    sides, and returns a Block.
+    A bare array (ring=False) takes tap strips as spines where the ring's
+    sides would be, draws no well, oxide or pins, straps every net on Metal3
+    at both sides, and returns a Block.
     """
     kit = Kit(layout)
     top = layout.create_cell(plan.cell)
@@ -242,7 +242,7 @@ def draw(layout, plan, ring=True):
             else:
                 router.box("Metal2", left_edge, y - TRACK_WIDTH / 2, right_edge, y + TRACK_WIDTH / 2)
 
-    straps, straps_all = {}, {}
+    straps = {}
     for k, net in enumerate(strapped):
         ys = sorted(tracks[net])
         for x in (-STRAP_INSET - (k + 0.5) * STRAP_PITCH, width + STRAP_INSET + (k + 0.5) * STRAP_PITCH):
@@ -250,8 +250,7 @@ def draw(layout, plan, ring=True):
             router.path("Metal3", [(x, ys[0]), (x, ys[-1])], STRAP_WIDTH)
             for y in ys:
                 router.via(x, y, "Metal2", "Metal3")
-            straps.setdefault(net, (x, ys))
-            straps_all.setdefault(net, []).append((x, ys))
+            straps.setdefault(net, []).append((x, ys))
 
     for row, offset, mirror in placements:
         for outward, y0, y1, x_from in row.dummy_bars:
@@ -277,8 +276,7 @@ def draw(layout, plan, ring=True):
             area = units.bbox()
             top.shapes(kit.layer("pSD")).insert(area.enlarged(um(PSD_MARGIN[0]), um(PSD_MARGIN[1])))
     if not ring:
-        sides = {net: [(x, ys) for x, ys in straps_all.get(net, [])] for net in strapped}
-        return Block(top, inner, (ring_left, ring_right), sides, plan.rail)
+        return Block(top, inner, (ring_left, ring_right), straps, plan.rail)
     outer = ring.outer
     router.box("ThickGateOx", outer[0] - TGO_MARGIN, outer[1] - TGO_MARGIN,
                outer[2] + TGO_MARGIN, outer[3] + TGO_MARGIN)
@@ -290,7 +288,7 @@ def draw(layout, plan, ring=True):
         if net == plan.rail:
             router.pin("Metal1", net, ring.outer[0], inner[1], inner[0], inner[1] + 2.0)
         elif net in straps:
-            x, ys = straps[net]
+            x, ys = straps[net][0]
             router.pin("Metal3", net, x - STRAP_WIDTH / 2, ys[-1] - VIA_PAD / 2,
                        x + STRAP_WIDTH / 2, ys[-1] + VIA_PAD / 2)
         elif net in tracks:

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from overtrim import opamp, primitives
 from overtrim.layout import arrays, passives, rings
-from overtrim.layout.kit import DBU, TGO_MARGIN, Kit, snap, um
+from overtrim.layout.kit import TGO_MARGIN, Kit, snap, um
 from overtrim.layout.route import Router
 from overtrim.primitives import DUMMY, Plan
 
@@ -206,7 +206,7 @@ class Assembly:
             x0, y0, x1, y1 = rz_at.box(head)
             x, y = snap((x0 + x1) / 2, 0.005), snap((y0 + y1) / 2, 0.005)
             if net.startswith("RZ"):
-                self.label("Metal1", net, x, y)
+                self.router.label("Metal1", net, x, y)
                 continue
             self.router.via(x, y, "Metal1", "Metal3")
             self.stubs.append(Stub(net, x, y))
@@ -243,7 +243,7 @@ class Assembly:
                 self.router.box("Metal4", min(xs) - TRUNK_WIDTH / 2, y - TRUNK_WIDTH / 2,
                                 max(xs) + TRUNK_WIDTH / 2, y + TRUNK_WIDTH / 2)
             if net not in PINNED and net not in ("VDD", "VSS"):
-                self.label("Metal4", net, min(xs), y)
+                self.router.label("Metal4", net, min(xs), y)
 
     def _choose_sides(self, trunk_y):
         """Take for each strap the side nearest its net's other ends, then refuse a crossing."""
@@ -303,11 +303,6 @@ class Assembly:
                         upper.inner[0], upper.inner[1] + PIN_LENGTH)
         self.router.pin("Metal1", "VSS", lower.outer[0], lower.inner[1],
                         lower.inner[0], lower.inner[1] + PIN_LENGTH)
-
-    def label(self, metal, net, x, y):
-        """A net name on metal in the top cell, so that the extracted netlist keeps it."""
-        text = db.Text(net, db.Trans(um(x), um(y)))
-        self.top.shapes(self.kit.layer(f"{metal}.text")).insert(text)
 
     def _rename(self, blocks, cc, rz):
         names = {"mirror_p": "opamp_bias", "pair_p": "opamp_pair", "mirror_n": "opamp_load",

@@ -61,5 +61,9 @@ class Router:
     def pin(self, metal, net, x0, y0, x1, y1):
         """A port: pin shape and text on the metal, in this (top) cell."""
         self.box(f"{metal}.pin", x0, y0, x1, y1)
-        text = db.Text(net, db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2)))
+        self.label(metal, net, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    def label(self, metal, net, x, y):
+        """A net name on the metal at x, y (um), which extraction takes as the net's name."""
+        text = db.Text(net, db.Trans(um(x), um(y)))
         self.cell.shapes(self.kit.layer(f"{metal}.text")).insert(text)
