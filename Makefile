@@ -88,7 +88,7 @@ build/gds/opamp.gds: designs/opamp.toml $(SOURCES) | packages
 # written with the row marked, and the target fails at the end. A run that
 # gave no value for a row leaves it out of values.csv, which the datasheet
 # refuses, and old values are removed first so that none is read again.
-BENCHES_OPAMP := loop loop_cm slew supply cmrr psrr noise
+BENCHES_OPAMP := loop loop_cm slew supply cmrr psrr noise trim
 DATASHEET_RUN := signoff sim signoff/opamp.toml $(BENCHES_OPAMP) --schematic --out build/datasheet
 EXTRACTED_RUN := signoff sim signoff/opamp.toml $(BENCHES_OPAMP) --out build/datasheet_extracted
 PICTURE       := doc/opamp_layout.png

@@ -1,11 +1,13 @@
-* mirror bench: PMOS bias mirror mirror_p, 1:5:53, at equal drain voltages
+* mirror bench: PMOS bias mirror mirror_p, 1:5:57, at equal drain voltages
 * ===========================================================================
-* D1 (M5, 5 units) and D2 (M7, 53 units) are read against the diode D0 (M8),
+* D1 (M5, 5 units) and D2 (M7, 57 units) are read against the diode D0 (M8),
 * both outputs held at the diode's voltage. ratio_error_pct is printed once
 * for each output, D1 first, and every value printed is judged. A sigma
 * needs one value a run, so ratio_pct is printed once, as the ratio of the
 * output further from its drawn value in that run. ratio1_pct and
 * ratio2_pct are each output's own.
+* The drawn counts are those of designs/primitives.toml, held equal to it
+* by tests/test_benches.py.
 
 * supply and reference, drawn out of the diode through an ammeter
 VDD  vdd 0 {vdd}
@@ -24,7 +26,7 @@ set num_threads=1
 
 op
 let drawn1 = 5
-let drawn2 = 53
+let drawn2 = 57
 let i_in_ua = i(vin) * 1e6
 let i_out1_ua = i(vout1) * 1e6
 let i_out2_ua = i(vout2) * 1e6

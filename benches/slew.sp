@@ -1,6 +1,6 @@
 * slew bench: follower slew rate for a 1 V step up and back
 * ===========================================================================
-* The input steps from 0.5 V to 1.5 V in 1 ns and back 1 us later. The
+* The input steps from 0.5 V to 1.5 V in 1 ns and back 0.5 us later. The
 * swing of each edge runs from the settled output before it to the settled
 * output after it, and the rate is 80 % of the swing over the time from its
 * 10 % to its 90 % level.
@@ -8,25 +8,33 @@
 * supply, bias and input step
 VDD   vdd 0 {vdd}
 IBIAS ibias 0 10u
-VINP  inp 0 pulse(0.5 1.5 0.2u 1n 1n 1u)
+VINP  inp 0 pulse(0.5 1.5 0.1u 1n 1n 0.5u)
+
+* trim code 16, TRIM4 at VDD
+VTRIM0 trim0 0 0
+VTRIM1 trim1 0 0
+VTRIM2 trim2 0 0
+VTRIM3 trim3 0 0
+VTRIM4 trim4 vdd 0
 
 * device under test as a follower, with load
-XDUT vdd 0 inp out out ibias opamp
+XDUT vdd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 opamp
 CL   out 0 5p
 
 * start near the follower's operating point, because ngspice finds a
-* false one at some temperature and supply ends without it. RZ1 is set
-* too, or the first Newton step meets a singular matrix inside the
-* rppd. TAIL is left free, because at the default reltol a start on it
-* moved the figures at ff by up to 2 %.
+* false one at some temperature and supply ends without it. RZ1 and the
+* trim drive's nets from VP to VN are set too, or the first Newton step
+* meets a singular matrix inside the rppd. TAIL is left free, because at
+* the default reltol a start on it moved the figures at ff by up to 2 %.
 .nodeset v(out)=0.5 v(xdut.x1)=0.95 v(xdut.rz1)=0.95 v(xdut.cz)=0.95 v(xdut.da)=0.95
+.nodeset v(xdut.vp)=0.65 v(xdut.vn)=0.65 v(xdut.rd1)=0.65 v(xdut.rd2)=0.65 v(xdut.rd3)=0.65 v(xdut.rd4)=0.65 v(xdut.rd5)=0.65 v(xdut.rd6)=0.65 v(xdut.rd7)=0.65
 
 .control
 * one thread a run, as signoff runs the decks side by side
 set num_threads=1
 
 * nets of the block, VSS being ground
-set nets = ( vdd inp out ibias xdut.da xdut.x1 xdut.tail xdut.cz xdut.rz1 )
+set nets = ( vdd inp out ibias trim0 trim1 trim2 trim3 trim4 xdut.da xdut.x1 xdut.tail xdut.cz xdut.rz1 xdut.vp xdut.vn xdut.rd1 xdut.rd2 xdut.rd3 xdut.rd4 xdut.rd5 xdut.rd6 xdut.rd7 xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4 xdut.ga0 xdut.ga1 xdut.ga2 xdut.ga3 xdut.ga4 xdut.gb0 xdut.gb1 xdut.gb2 xdut.gb3 xdut.gb4 xdut.trimb0 xdut.trimb1 xdut.trimb2 xdut.trimb3 xdut.trimb4 )
 
 * operating point
 op
@@ -55,13 +63,15 @@ end
 * no figures from a false operating point
 if true_point
   * a 2 ns step limit reads the edges within 0.2 % of 1 ns on the extracted
-  * netlist and takes half the time
-  tran 0.5n 2.5u 0 2n
+  * netlist and takes half the time. Each level has settled within 0.1 mV
+  * 0.49 us after its edge at ss, and the edges read within 0.7 % of those
+  * of a run with 1 us between the edges (ss and tt, extracted op-amp)
+  tran 0.5n 1.1u 0 2n
 
   * settled levels
-  meas tran start_v find v(out) at=0.19u
-  meas tran top_v find v(out) at=1.19u
-  meas tran end_v find v(out) at=2.49u
+  meas tran start_v find v(out) at=0.09u
+  meas tran top_v find v(out) at=0.59u
+  meas tran end_v find v(out) at=1.09u
 
   * rising edge
   let rise_swing = top_v - start_v

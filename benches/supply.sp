@@ -3,31 +3,39 @@
 * The supply current includes the 10 uA of IBIAS, which flows from VDD
 * through the bias diode. The offset is V(OUT) - V(INP) at 1.2 V.
 
+* trim code 16, TRIM4 at VDD
+VTRIM0 trim0 0 0
+VTRIM1 trim1 0 0
+VTRIM2 trim2 0 0
+VTRIM3 trim3 0 0
+VTRIM4 trim4 vdd 0
+
 * supply, bias and common mode
 VDD   vdd 0 {vdd}
 IBIAS ibias 0 10u
 VINP  inp 0 1.2
 
 * device under test as a follower, with load
-XDUT vdd 0 inp out out ibias opamp
+XDUT vdd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 opamp
 CL   out 0 5p
 
 * offsets of a few uV need tighter tolerances than ngspice's defaults
 .option reltol=1e-5 vntol=1e-9
 
 * start near the follower's operating point, because ngspice finds a
-* false one at some temperature and supply ends without it. RZ1 is set
-* too, or the first Newton step meets a singular matrix inside the
-* rppd. TAIL is left free, because at the default reltol a start on it
-* moved the figures at ff by up to 2 %.
+* false one at some temperature and supply ends without it. RZ1 and the
+* trim drive's nets from VP to VN are set too, or the first Newton step
+* meets a singular matrix inside the rppd. TAIL is left free, because at
+* the default reltol a start on it moved the figures at ff by up to 2 %.
 .nodeset v(out)=1.2 v(xdut.x1)=0.95 v(xdut.rz1)=0.95 v(xdut.cz)=0.95 v(xdut.da)=0.95
+.nodeset v(xdut.vp)=0.65 v(xdut.vn)=0.65 v(xdut.rd1)=0.65 v(xdut.rd2)=0.65 v(xdut.rd3)=0.65 v(xdut.rd4)=0.65 v(xdut.rd5)=0.65 v(xdut.rd6)=0.65 v(xdut.rd7)=0.65
 
 .control
 * one thread a run, as signoff runs the decks side by side
 set num_threads=1
 
 * nets of the block, VSS being ground
-set nets = ( vdd inp out ibias xdut.da xdut.x1 xdut.tail xdut.cz xdut.rz1 )
+set nets = ( vdd inp out ibias trim0 trim1 trim2 trim3 trim4 xdut.da xdut.x1 xdut.tail xdut.cz xdut.rz1 xdut.vp xdut.vn xdut.rd1 xdut.rd2 xdut.rd3 xdut.rd4 xdut.rd5 xdut.rd6 xdut.rd7 xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4 xdut.ga0 xdut.ga1 xdut.ga2 xdut.ga3 xdut.ga4 xdut.gb0 xdut.gb1 xdut.gb2 xdut.gb3 xdut.gb4 xdut.trimb0 xdut.trimb1 xdut.trimb2 xdut.trimb3 xdut.trimb4 )
 
 * operating point
 op

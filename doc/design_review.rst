@@ -5,13 +5,30 @@ Design review findings
 1. Findings on the plan
 =======================
 
-The findings R1 to R11 are those of the Design review of the architecture
-(section 1), made on the plan before design work, R12 to R14 come from
-its review of the change (section 3), and R22 from its review of the
-layout, search and guard changes (section 4). Each is listed below with
-the fix taken into the plan, the test or run that must cover it and where
-that stands now. A finding whose part is not built yet points at its row of
-signoff/pending.
+The findings R1 to R11 are those of the Design review, section 1 (Findings),
+made on the plan before design work. R12 to R14, R16 and R17 come from its
+section 3 (Cases from a second reading, and the review of the change), where
+R16 and R17 came from reading the trim budget against the supply ends. R20,
+R22 and R24 come from its section 4 (Review of the layout, search and guard
+changes), where R24 came from reading the first-cut model against an
+injection measured on X1. The other findings of those sections (R15, R18,
+R19, R21 and R23) concern the limits file, the search and the TIA, and are
+not listed here. Each finding is listed below with the fix taken into the
+plan, the test or run that must cover it and where that stands now. A
+finding whose part is not built yet points at its row of signoff/pending.
+
+The figures are of the present record, designs/opamp.toml as written by
+``make size`` on 2026-12-25 with the 5-bit trim DAC (M1 and M2 20 units of
+6.85/1 um, M6 7 units of 11.5/1 um, M7 57 units of 26/2 um, Rz two segments
+of 1/3.38 um, trim unit pairs 62 units of 4.8/5.84 um). Each figure names
+the run that made it. A figure marked as of the earlier record was made on
+M1 and M2 at 20 units of 6.8/1 um, M6 at 8 units of 11.04/1 um, M7 at 53
+units and Rz at two segments of 1/3.04 um, without the trim DAC. "Extracted"
+means the op-amp extracted with capacitance only (parasitics "c"), on which
+CI signs off. The run with wire resistance (``signoff run
+signoff/opamp.toml -D parasitics=rc``) stands outside CI as the row
+tool:ngspice:rc-extraction of signoff/pending, and no figure below comes
+from it.
 
 .. list-table::
    :header-rows: 1
@@ -31,15 +48,16 @@ signoff/pending.
        crossing, first cut models every pole and zero below 5 GBW.
      - loop bench at all corners and crossings, before and after layout;
        first-cut model against the loop bench
-     - mirror_n is drawn at 12.5/3 um. The first cut models the loop
-       nodally on every node (tail, mirror, first-stage output, Rz, OUT),
-       so the mirror pole is among its poles
+     - mirror_n is drawn at 12.5/3 um (two units of 6.25/3 um). The first
+       cut models the loop nodally on every node (tail, mirror, first-stage
+       output, Rz, OUT), so the mirror pole is among its poles
        (tests/test_sizing.py, test_load_mirror_pole_is_in_the_model). On
-       the schematic the loop crosses at 23.4 MHz or more and keeps
-       61.9 deg or more at every corner and crossing (``make
-       datasheet``). On the extracted op-amp it crosses at 22.8 MHz or
-       more and keeps 58.4 deg or more at every corner and crossing
-       (``signoff run signoff/opamp.toml`` on 2026-12-25).
+       the schematic the loop crosses at 23.66 MHz or more (ss, 125 C,
+       3.0 V) and keeps 62.72 deg or more (ss_bcs, 125 C, 3.0 V) at every
+       corner and crossing (``python3 -m overtrim.sizing --compare`` on
+       2026-12-25). On the extracted op-amp it crosses at 22.52 MHz or
+       more and keeps 57.53 deg or more at the same points (``signoff run
+       signoff/opamp.toml`` on 2026-12-25).
    * - R2
      - The budget took GBW as gm1/(2 pi Cc), but the row judges the loop's
        unity crossing, about 0.7 of it.
@@ -47,46 +65,91 @@ signoff/pending.
      - gm1 raised by a quarter, loop crossing budgeted at 23 MHz or more at
        ss.
      - loop and supply benches; untrimmed_offset_sigma row
-     - The first cut raises gm1 until the model crosses at 23.9 MHz at ss
-       (a 4 % allowance over 23 MHz, because the model read the crossing
-       1 % to 9 % high). The loop bench reads 23.4 MHz at ss and 31.97 MHz
-       at tt (``python3 -m overtrim.sizing --compare``). The
-       untrimmed_offset_sigma row waits for the trim bench.
+     - The first cut raises gm1 until the model's least crossing reaches
+       23 MHz, and stops within 3 % above it. The record takes gm1 at
+       269 uS, where the model's least crossing is 23.05 MHz (ss, 125 C,
+       3.0 V, VCM 0.2 V) (``make size`` on 2026-12-25). The loop bench
+       reads 23.66 MHz at ss and 32.62 MHz at tt, and the model reads the
+       crossing 3.4 % below to 4.9 % above the bench over the 63 points
+       (``python3 -m overtrim.sizing --compare`` on 2026-12-25). On the
+       extracted op-amp the gbw row reads 22.52 MHz at ss and 30.84 MHz at
+       tt (``signoff run signoff/opamp.toml`` on 2026-12-25), above the
+       20 MHz limit but below the 23 MHz budget. The untrimmed_offset_sigma
+       row reads 917 uV at tt over 40 samples on the extracted op-amp (the
+       same run). The trim bench reads 1157 uV over 40 samples on the
+       schematic (``signoff sim signoff/opamp.toml trim --schematic
+       --corner tt --samples 40`` on 2026-12-25), where the samples are
+       drawn on another netlist. Every extracted sample trims to within
+       0.3 mV at tt, ss and ff (row R6).
    * - R3
      - The worst phase margin lies at ff, 125 C, 3.0 V and with transistors
        against bcs passives, not at the ff sign-off corner.
      - high
      - The search scores every candidate at the corners and the crossings.
      - crossing study on the extracted netlist
-     - On the first cut's schematic the least phase margin lies at
-       ss_bcs, 125 C, 3.0 V (61.9 deg), and at ff, 125 C, 3.0 V it is
-       62.3 deg. The search and the extracted netlist are not built
-       (unbuilt:flow:search, unbuilt:study:crossings).
+     - On the schematic the least phase margin lies at ss_bcs, 125 C,
+       3.0 V (62.72 deg), and at ff, 125 C, 3.0 V it is 63.40 deg
+       (``python3 -m overtrim.sizing --compare`` on 2026-12-25). On the
+       extracted op-amp the same two points read 57.53 deg and 58.39 deg,
+       against 62.93 deg at the ff corner itself (-40 C, 3.6 V)
+       (``signoff run signoff/opamp.toml`` on 2026-12-25). The crossing
+       rows judge every corner's four supply and temperature ends on the
+       extracted op-amp in CI. The search is not built
+       (unbuilt:flow:search).
    * - R4
      - Rz from (CL + Cc)/(gm6 Cc) puts the zero well above the non-dominant
        pole and costs about 6 deg at ff.
      - medium
      - Rz = (Cc + CL)(Cc + C1)/(gm6 Cc^2), C1 from the extracted netlist.
      - first-cut Rz against a pole-zero fit of the loop bench
-     - The first cut takes Rz from this formula with C1 from the tables
-       (1598 Ohm at tt, two segments of 1/3.04 um). ``python3 -m
-       overtrim.rz designs/opamp.toml build/extracted/opamp.spice
-       --poles`` adds the extracted X1 wiring (118 fF, coupling counted
-       as to ground) to the 268 fF of devices and asks 1702 Ohm, which the
-       drawn segments measure with their end terms, so the record stays.
-       A vector fit of the extracted loop gain at tt (order 8) puts the
-       Rz zero at 64.2 MHz, 8 % below a complex pair of poles at
-       69.9 MHz; the zero sits on the pole at 1430 Ohm, and the phase
-       margin grows with Rz over 2.43 um to 3.80 um. tests/test_rz.py
-       holds the fit to known poles and zeros within 1 % and tells a
-       zero on the pole from one at twice it.
+     - The first cut takes Rz from this formula at tt, with C1 the model's
+       transistor capacitance on X1 (trim DAC included) and the drawn X1
+       wiring (X1_WIRING in overtrim/sizing.py, 188.25 fF). That gives
+       1879 Ohm, drawn as two segments of 1/3.38 um. ``python3 -m
+       overtrim.rz designs/opamp.toml build/extracted/opamp.spice`` on
+       2026-12-25 reads 188.25 fF of X1 wiring on the extracted op-amp
+       (coupling counted as to ground) beside 405.31 fF of devices. With
+       both it asks 1879 Ohm (1714 Ohm with the devices alone), and the
+       drawn segments measure 1877 Ohm with their end terms, 0.11 % apart,
+       so the record stays. The layout places an empty track slot on each
+       side of X1's tracks, which lowered the X1 wiring that the same
+       command reads from 280 fF to 188 fF (both readings on 2026-12-25).
+       The vector fit is of the
+       earlier record (``python3 -m overtrim.rz designs/opamp.toml
+       build/extracted/opamp.spice --poles`` on 2026-12-25, Rz 1598 Ohm
+       in two segments of 1/3.04 um). At tt (order 8) it put the Rz zero
+       at 64.2 MHz, 8 % below a complex pair of poles at 69.9 MHz, the
+       zero on the pole at 1430 Ohm, and the phase margin growing with Rz
+       over 2.43 um to 3.80 um. On the present record the same command
+       with --poles (2026-12-25, capacitance-only extraction) puts the Rz
+       zero at 59.1 MHz against a pole at 51.5 MHz at the drawn 3.38 um,
+       and the zero on the pole at 2.86 um (1610 Ohm), where a run reads
+       69.5 MHz against 79.2 MHz. Its three readings pick poles of
+       70.9 MHz, 51.5 MHz and 56.3 MHz at 2.70, 3.38 and 4.22 um, so the
+       fit follows different poles from one length to the next, and the
+       record keeps the formula's Rz.
+       tests/test_rz.py holds the fit to known poles and zeros within 1 %
+       and tells a zero on the pole from one at twice it.
    * - R5
      - A trim unit sigma of Iu/4 leaves a quarter of dies non-monotonic at
        the code 15 to 16 transition.
      - medium
      - Unit sigma at most Iu/(3 sqrt(31)); the trim bench prints msb_step.
-     - trim_msb_step row; mirror_ratio_sigma row of the DAC unit
-     - not built (unbuilt:cell:trim-dac)
+     - trim_msb_step row over 40 samples; mirror_ratio_sigma row of the
+       DAC unit
+     - Built. On the schematic the code 15 to 16 step, in units of the
+       sample's own mean step at 27 C and 3.3 V, reads 0.906 to 1.132 at
+       tt (sigma 0.058), 0.908 to 1.129 at ss (sigma 0.057) and 0.903 to
+       1.135 at ff (sigma 0.060) over 40 samples (``signoff sim
+       signoff/opamp.toml trim --schematic --corner tt --samples 40`` on
+       2026-12-25, and the same at ss and ff). That transition adds the
+       errors of 31 units, so the unit sigma is about 1 % of a step against
+       the 6 % of the fix. On the extracted op-amp the trim_msb_step row
+       reads 0.903 to 1.092 over 40 samples at tt (``signoff run
+       signoff/opamp.toml`` on 2026-12-25). The row carries no limit, so
+       it shows a non-monotonic DAC but cannot fail it. The DAC unit has no
+       mirror_ratio_sigma row in the primitives' sign-off, and
+       signoff/pending holds no row for it.
    * - R6
      - Trimming again at every corner hides that a fixed trim current loses
        track of gm1 at 125 C.
@@ -94,7 +157,33 @@ signoff/pending.
      - Trim once at 27 C and 3.3 V and judge at the corner; the trim step
        tracks gm1 within 5 %.
      - trimmed_offset row at tt, ss and ff; trim-step tracking test
-     - not built (unbuilt:flow:trim-search)
+     - Built. The trim bench trims each sample once at 27 C and 3.3 V and
+       reads it at the corner and at the four supply and temperature ends
+       of its process in the same run. On the extracted op-amp
+       trimmed_offset and trimmed_offset_ends read 1 (every one of 40
+       samples) at tt, ss and ff. The largest trimmed offset is 165.4 uV
+       at the corner (ss sample 2) and 208.3 uV at the ends (ss sample 1,
+       -40 C, 3.0 V). The untrimmed offset sigma is 917 uV at tt, and the
+       mean step at 27 C and 3.3 V lies between 194 uV and 251 uV over the
+       three corners (``signoff run signoff/opamp.toml`` on 2026-12-25).
+       In the same run the fault trim_bits_reversed fails trimmed_offset,
+       with at most 0.125 of the samples within 0.3 mV at tt, ss and ff.
+       On the schematic trimmed_offset reads 1 at tt, ss and ff (at most
+       106.7 uV, 190.3 uV and 159.7 uV at the corner), and
+       trimmed_offset_ends reads 1, 1 and 0.975 (at most 236.7 uV,
+       194.3 uV and 308.8 uV), with a mean step of 218.3 uV to 229.1 uV at
+       tt, 240.4 uV to 252.0 uV at ss and 195.8 uV to 205.7 uV at ff
+       (``signoff sim signoff/opamp.toml trim --schematic --corner tt
+       --samples 40`` on 2026-12-25, and the same at ss and ff). The one
+       sample outside has 3.36 mV of raw offset, beyond the trim range at
+       ff, where code 0 still leaves 270 uV at 27 C and 3.3 V and 309 uV
+       at 125 C, 3.6 V. tests/test_trim_dac.py,
+       test_step_tracks_temperature_and_supply, holds the follower's step
+       at -40 C and 125 C, 3.0 V and 3.6 V within 5 % of its value at 27 C
+       and 3.3 V at tt, ss and ff. It prints changes of +0.43 % to
+       +1.19 %, the largest at ff, 125 C, 3.0 V (201.49 uV against
+       199.12 uV) (``python3 -m pytest -q -s tests/test_trim_dac.py -k
+       tracks`` on 2026-12-25).
    * - R7
      - CMRR measured open loop at its own DC point reads the offset, not
        the CMRR.
@@ -102,12 +191,15 @@ signoff/pending.
      - DC loop closed through a large inductor, AC open.
      - cmrr bench with a 1 mV offset sample
      - Built. benches/cmrr.sp closes the DC loop through 1 GH and holds
-       INN to the AC source through 1 F. With 1 mV and -1 mV of offset
-       at INP the bench reads 110.54 dB and 110.60 dB against 110.57 dB
-       at tt, and a copy without the DC loop moves by 38 dB
-       (tests/test_opamp_benches.py, test_cmrr_with_input_offset). The
-       cmrr row reads at least 99.9 dB (ss_bcs) on the schematic, and
-       96.1 dB over 40 samples at tt.
+       INN to the AC source through 1 F. tests/test_opamp_benches.py,
+       test_cmrr_with_input_offset, holds the figure with 1 mV and -1 mV
+       of offset at INP within 3 dB of the figure without, and requires a
+       copy without the DC loop to move by more. On the earlier record
+       (the test's benches on 2026-12-25, before the trim DAC) they read
+       110.54 dB and 110.60 dB against 110.57 dB at tt, and the copy moved
+       by 38 dB. On the extracted op-amp the cmrr row reads
+       at least 102.3 dB (ss_bcs), and cmrr_mc at least 96.8 dB over 40
+       samples at tt (``signoff run signoff/opamp.toml`` on 2026-12-25).
    * - R8
      - LVS does not compare resistor bodies, so a wrong Rz or TIA string
        passes.
@@ -117,20 +209,23 @@ signoff/pending.
      - overtrim/checks/resistors.py in ``make check-resistors``;
        tests/test_check_resistors.py; faults rppd_length and
        rppd_dummy_length
-     - Built. ``make check-resistors`` finds the 4 rppd of rz_array (2
-       segments, 2 dummies) equal to the record. Its tests pass a segment
-       0.9 % off the record and fail one 1.1 % off, in w and l and both
-       ways. The finding does not hold for the LVS that signoff runs, which
-       refused rppd_length ("XR1 is rppd W=1 L=3.4 in the schematic and
-       W=1 L=3.74 in the layout"), and signoff extract then writes no
+     - Built. Its tests pass a segment 0.9 % off the record and fail one
+       1.1 % off, in w and l and both ways. In ``signoff run
+       signoff/primitives.toml`` on 2026-12-25, ``make check-resistors``
+       finds the 4 rppd of rz_array (2 segments, 2 dummies) equal to the
+       record. The finding does not hold for the LVS that signoff runs,
+       which refused rppd_length ("XR1 is rppd W=1 L=3.38 in the schematic
+       and W=1 L=3.72 in the layout"), and signoff extract then writes no
        netlist, so that fault is caught by lvs:rz_array. LVS drops the
        shorted dummies, and rppd_dummy_length (a dummy drawn 10 % long) is
        caught by the own check alone ("rppd X2 between VSS and VSS: l =
-       3.74 um, record 3.4 um"). On the op-amp, ``make check-resistors``
-       also reads the netlist of ``signoff extract signoff/opamp.toml
-       opamp`` and finds its 4 rppd (X1 to RZ1, RZ1 to CZ and 2 dummies)
-       equal to designs/opamp.toml, and the planted fault rz_open (the wire
-       from Rz to Cc left out) is caught by lvs:opamp in ``signoff run signoff/opamp.toml`` on 2026-12-25.
+       3.72 um, record 3.38 um (+10.06 %)"). On the op-amp the same run's
+       ``make check-resistors`` reads the netlist of ``signoff extract
+       signoff/opamp.toml opamp`` and finds its 14 rppd (Rz and the trim
+       drive resistor, dummies included) equal to designs/opamp.toml. The
+       planted fault rz_open (the wire from Rz to Cc left out) fails
+       lvs:opamp ("38 nets in the layout, 37 in the schematic") in the
+       fault runs of ``signoff run signoff/opamp.toml`` on 2026-12-25.
    * - R9
      - A pair drawn A A B B in every row cancels its own centroid error
        once the rows are mirrored, so a centroid check passes it.
@@ -143,12 +238,13 @@ signoff/pending.
        tests/test_check_layout.py (a two-row pair placed in the test with
        its centroids worked out there, the same pair with one exchange in
        one row, 1 and 2 dbu offsets); fault centroid_off
-     - Built. ``make check-layout`` passes pair_p with A and B 0 dbu apart
-       over the pair and in each row. The fault centroid_off exchanges the
-       first A and B of row 0 in the layout only, LVS still passes, and the
-       check fails it with 456 dbu in row 0 and 228 dbu over the pair. The
-       same check fails pair_p drawn without its n-well ring (fault
-       guard_ring_removed).
+     - Built. In ``signoff run signoff/primitives.toml`` on 2026-12-25,
+       ``make check-layout`` passes pair_p with A and B 0 dbu apart over
+       the pair and in each row, and INN and INP of the op-amp 0 dbu
+       apart. The fault centroid_off exchanges the first A and B of row 0
+       in the layout only, LVS still passes, and the check fails it with
+       1140 dbu in row 0 and 228 dbu over the pair. The same check fails
+       pair_p drawn without its n-well ring (fault guard_ring_removed).
    * - R10
      - The slew step of 1.0 V to 2.0 V leaves the input common-mode range
        at ss and -40 C.
@@ -156,12 +252,14 @@ signoff/pending.
      - Every bench holds 1.2 V of common mode; the slew step runs from
        0.5 V to 1.5 V.
      - slew bench at the crossings
-     - Built on the schematic. The slew rows read at least 23.7 V/us
-       rising (ff_wcs, -40 C, 3.0 V) and 27.2 V/us falling (ss, 125 C,
-       3.0 V) over the five corners and their 20 supply and temperature
-       ends. The bench test holds each edge within 35 % of I5/Cc and
-       (I7 - I5)/CL from the operating point, at 5 pF and at 30 pF where
-       M7 sets the rise. The extracted op-amp is not drawn yet.
+     - Built. On the schematic the slew rows read at least 23.79 V/us
+       rising and 26.94 V/us falling (ss, 125 C, 3.0 V) over the five
+       corners and their 20 supply and temperature ends (``python3 -m
+       overtrim.sizing --compare`` on 2026-12-25). On the extracted
+       op-amp they read at least 22.91 V/us and 25.81 V/us at the same
+       point (``signoff run signoff/opamp.toml`` on 2026-12-25). The bench
+       test holds each edge within 35 % of I5/Cc and (I7 - I5)/CL from the
+       operating point, at 5 pF and at 30 pF where M7 sets the rise.
    * - R11
      - A voltage-only loop probe reads the phase margin about 2.5 deg high.
      - high
@@ -169,12 +267,16 @@ signoff/pending.
        layout.
      - loop bench against a second method at one point; phase_margin row
        after layout
-     - Built on the schematic. At tt the loop bench reads a crossing
-       0.8 % and a phase margin 1.1 deg away from the loop opened through
-       1 GH (tests/test_opamp_benches.py, test_loop_against_opened_loop,
-       which holds them within 3 % and 2 deg). The least phase margin is
-       61.9 deg (ss_bcs, 125 C, 3.0 V). The rows after layout are open
-       (the op-amp layout is not drawn).
+     - Built. tests/test_opamp_benches.py, test_loop_against_opened_loop,
+       holds the loop bench at tt within 3 % in crossing and 2 deg in
+       margin of the loop opened through 1 GH. On the earlier record (the
+       test's two benches on 2026-12-25, before the trim DAC) they differed
+       by 0.8 % and 1.1 deg. The least phase margin
+       on the schematic is 62.72 deg (ss_bcs, 125 C, 3.0 V), above the
+       60 deg kept before layout (``python3 -m overtrim.sizing --compare``
+       on 2026-12-25). The phase_margin row after layout reads 57.53 deg
+       at the same point on the extracted op-amp (``signoff run
+       signoff/opamp.toml`` on 2026-12-25).
    * - R12
      - The first cut's offset, unbalanced (M6 165/0.8 um at 380 uA),
        drifts by 160 uV from 27 C, 3.3 V to 125 C, 3.6 V, which one trim
@@ -186,13 +288,19 @@ signoff/pending.
      - tests/test_sizing.py: predicted against simulated offset at tt,
        simulated drift to 125 C, 3.6 V and to -40 C, 3.0 V of tt, ss and
        ff; trimmed_offset_ends row
-     - Built for the first cut. M6 is 8 units of 11.04/1 um and M7 53
-       units of 26/2 um, so both ratios are 21.2. M6 at L 0.8 um was
-       rejected with 59.7 uV of drift, above the 50 uV the flow aims at.
-       At L 1 um the offset at tt is 28.7 uV in ngspice (32.9 uV
-       predicted), and its largest drift from 27 C, 3.3 V is 45.6 uV (ff,
-       125 C, 3.6 V) over the four ends of tt, ss and ff (``make size``).
-       The trim rows are not built (unbuilt:cell:trim-dac).
+     - Built. With the trim DAC, M4 carries half the DAC's tail current
+       (IT) as well as half of I5, so the first cut balances
+       (W/L)6/(W/L)4 = 2 I7/(I5 + IT) (design_from in overtrim/sizing.py).
+       M6 is 7 units of 11.5/1 um and M7 57 units of 26/2 um, so
+       (W/L)6/(W/L)4 is 19.3 against 22.8 for 2 (W/L)7/(W/L)5. M6 at
+       L 0.8 um was rejected with 67.2 uV of drift, above the 50 uV the
+       flow aims at, and at L 1 um the largest drift from 27 C, 3.3 V is
+       48.7 uV (ff, 125 C, 3.6 V) over the four ends of tt, ss and ff
+       (``make size`` on 2026-12-25). The offset at tt, at the benches'
+       code 16, half a step above the DAC's zero, is 135.5 uV in ngspice
+       and 149.2 uV predicted (``python3 -m overtrim.sizing --compare`` on
+       2026-12-25). The trimmed_offset_ends row reads 1 at tt, ss and ff
+       on the extracted op-amp (row R6).
    * - R13
      - The offset change over the common mode was printed signed against
        a lone max, so every negative shift passed.
@@ -200,12 +308,18 @@ signoff/pending.
      - vos_shift_uv is a magnitude, printed by the loop_cm bench at each
        end.
      - offset_shift_cm_ends row; a bench test with a negative shift
-     - Built. tests/test_opamp_benches.py draws one unit of M1, or one of
-       M2, at twice its length, which moves the offset between 1.2 V and
-       0.2 V one way or the other (at least 10 uV, signs opposite). The
-       bench prints the magnitude of either within 0.5 uV of an
-       operating-point deck solved at reltol 1e-5. The row reads at most
-       20.4 uV (ss_bcs, 125 C, 3.0 V, 0.2 V) on the schematic.
+     - Built. tests/test_opamp_benches.py draws two units of M1, or two
+       of M2, at twice their length, which moves the offset between 1.2 V
+       and 0.2 V one way or the other (at least 10 uV, signs opposite).
+       Two units are drawn because the trim DAC's own current in the load
+       mirror leaves little shift from one unit of M2. The bench prints the
+       magnitude of either within 0.5 uV of an operating-point deck solved
+       at reltol 1e-5. The row reads at most 20.4 uV (ss_bcs, 125 C,
+       3.0 V, 0.2 V) on the extracted op-amp (``signoff run
+       signoff/opamp.toml`` on 2026-12-25). The schematic reads the same
+       at that point, and at most 22.0 uV (ff, 125 C, 3.0 V, 0.2 V) over
+       the supply and temperature ends as well, which the row does not
+       judge (``python3 -m overtrim.sizing --compare`` on 2026-12-25).
    * - R14
      - The headroom rule had the effect of M3's length on VGS3 the wrong
        way round.
@@ -216,8 +330,82 @@ signoff/pending.
      - The first cut keeps at least 0.1 V above vdsat on M1, M2 and M5 at
        VCM 0.2 V and VDD - 1.4 V over the five corners and their supply
        and temperature ends (21 points per device and end, ngspice
-       operating points). The least are 339 mV (M1, ss, 0.2 V), 322 mV
-       (M2, ss, 0.2 V) and 228 mV (M5, ss, -40 C, 3.0 V, VDD - 1.4 V).
+       operating points). The least is 229 mV (M5, ss, -40 C, 3.0 V,
+       VDD - 1.4 V) (``make size`` on 2026-12-25), which prints the least
+       of the three devices only. The least of M1 (339 mV) and M2
+       (322 mV), both at ss and 0.2 V, are of the earlier record (``make
+       size`` on 2026-12-25, before the trim DAC).
+   * - R16
+     - A trim drive divided from VDD moves every trim step by 9 % from
+       3.3 V to 3.0 V, so a 2 mV correction shifts by 180 uV at the supply
+       ends.
+     - medium
+     - The drive is taken across an rppd resistor that carries a copy of
+       the bias current, and the step tracks within 5 % over supply as well
+       as temperature.
+     - trim-step tracking test at 3.0 V and 3.6 V as well as at -40 C and
+       125 C; trimmed_offset_ends row
+     - Built. The drive is taken across 8 rppd segments of 1/10.48 um in
+       series, which carry a copy of the bias current through 3 tail units
+       (designs/opamp.toml). The tracking test of row R6 covers 3.0 V and
+       3.6 V at -40 C and 125 C. At each process and temperature the step
+       at 3.0 V lies 0.5 % to 0.6 % above the step at 3.6 V, against the
+       9 % of a divided drive, and no end moves by more than 1.19 % from
+       27 C and 3.3 V (``python3 -m pytest -q -s tests/test_trim_dac.py -k
+       tracks`` on 2026-12-25). trimmed_offset_ends reads 1 at tt, ss and
+       ff on the extracted op-amp (row R6). The drive follows the rppd
+       corner while the offset does not. At ss the schematic's mean step
+       reads 240.4 uV to 252.0 uV with wcs passives and 197.9 uV to
+       207.5 uV with bcs passives, with the same raw offsets (sigma
+       1153 uV at both), and the trimmed offset reaches 259.2 uV at the
+       corner and 264.7 uV at the ends at ss_bcs, against 190.3 uV and
+       194.3 uV at ss (``signoff sim signoff/opamp.toml trim --schematic
+       --corner ss --samples 40`` on 2026-12-25, and the same at ss_bcs).
+       The sign-off runs the trim rows at tt, ss and ff only, on the
+       reason that the passives corners do not move the offset, so ss_bcs
+       and ff_wcs are not judged for the trim there.
+   * - R17
+     - With a 20 mV drive and trim pairs drawn at M1's density and length
+       (LSB 1.1/1 um), each step carries the pair's own offset, so the
+       step error is about 30 % and the code 15 to 16 transition has a
+       sigma of 1.7 steps.
+     - medium
+     - Unit pair devices of about 28 um2 at M1's current density, whose
+       gm/ID tracks M1's over temperature.
+     - trim_msb_step row over 40 samples; trim-step tracking test
+     - Built. The unit pair device is 4.8/5.84 um (28.0 um2), 62 units for
+       the 31 pairs, at M1's current density (trim_rule in
+       overtrim/opamp.py, held by tests/test_trim_dac.py). The code 15 to
+       16 transition has a sigma of 0.057 to 0.060 steps at tt, ss and ff
+       on the schematic (row R5). tests/test_trim_dac.py,
+       test_step_against_hand_calculation, holds the follower's step at tt
+       within 2 % of twice the unit's gm times the drive over gm1, and the
+       step tracks over temperature and supply within 1.19 % (row R6).
+   * - R20
+     - The trim DAC's drains add about 69 fF to the 373 fF on X1, which
+       lowers the least crossing from 23.26 MHz to 22.90 MHz and the least
+       phase margin from 61.73 deg to 59.71 deg on the first cut.
+     - medium
+     - The first cut and the search carry the DAC's devices and currents,
+       Rz takes them into C1, and the margins kept for extraction stay.
+     - loop and loop_cm rows with the DAC, before and after extraction
+     - The first cut carries the DAC's devices and currents in its loop
+       model, and Rz takes the DAC's drains on X1 and the drawn X1 wiring
+       into C1 (1879 Ohm by the formula at tt, two segments of 1/3.38 um,
+       row R4). On the schematic with the DAC the loop crosses at
+       23.66 MHz or more (ss, 125 C, 3.0 V) and keeps 62.72 deg or more
+       (ss_bcs, 125 C, 3.0 V) over the five corners and their supply and
+       temperature ends, and at least 23.52 MHz (ss, 125 C, 3.0 V,
+       VDD - 1.4 V) and 62.57 deg (ss_bcs, 125 C, 3.0 V, 0.2 V) at the
+       common-mode ends (``python3 -m overtrim.sizing --compare`` on
+       2026-12-25). On the extracted op-amp the least crossing is
+       22.52 MHz (ss, 125 C, 3.0 V) and the least phase margin 57.53 deg
+       (ss_bcs, 125 C, 3.0 V) over the corners and crossings, and
+       22.39 MHz (ss, 125 C, 3.0 V, VDD - 1.4 V) and 57.40 deg (ss_bcs,
+       125 C, 3.0 V, 0.2 V) at the common-mode ends (``signoff run
+       signoff/opamp.toml`` on 2026-12-25). Extraction takes about 5.2 deg,
+       so 2.4 deg remain above the 55 deg limit at the least point. The
+       search is not built (unbuilt:flow:search).
    * - R22
      - With the primitive cells drawn at the op-amp's sizes, a single Rz
        segment leaves the resistor bench no ratio to read, and the 1:5:53
@@ -229,21 +417,46 @@ signoff/pending.
      - designs/primitives.toml is written from designs/opamp.toml by
        ``python3 -m overtrim.opamp designs/opamp.toml --primitives
        designs/primitives.toml``, and the first cut takes two segments at
-       least (two of 1/3.04 um). ``signoff run signoff/primitives.toml``
-       ended in SIGNOFF PASS with the pair at 20 fingers of 6.8/1 um a
-       device, the bias mirror 1:5:53 in five rows and rz_array as two
-       segments: resistor_ratio_sigma 1.42 %, mirror_ratio_sigma 0.670 %
-       (the output further from its ratio in each sample), and
-       mirror_ratio_error at most 6.6e-9 % over D1 and D2.
+       least (two of 1/3.38 um). ``signoff run signoff/primitives.toml``
+       on 2026-12-25, after that day's ``make size``, ended with the
+       verdict PASS with the pair at 20 fingers of 6.85/1 um a device, the
+       bias mirror 1:5:57 in five rows and rz_array as two segments. It
+       read resistor_ratio_sigma 1.35 %, mirror_ratio_sigma 0.665 % (the
+       output further from its ratio in each sample), and
+       mirror_ratio_error at most 8.5e-9 % over D1 and D2 at tt, ss and
+       ff.
+   * - R24
+     - The model built C1 from M6's Cgg and a junction estimate (268 fF at
+       tt against 373 fF measured on X1), which put the third pole too
+       high and Rz too short and read the phase margin several degrees
+       high.
+     - medium
+     - Node capacitances from the device models' operating-point
+       capacitances (gate-drain, gate-source, junction).
+     - first-cut phase margin against the loop bench within 2 deg at every
+       corner
+     - Built. The model takes every node's capacitance from the kit models'
+       operating-point charges, overlaps and junction capacitances in the
+       gm/ID tables, the trim DAC's devices included, and counts 405.31 fF
+       of devices on X1 at tt (``python3 -m overtrim.rz designs/opamp.toml
+       build/extracted/opamp.spice`` on 2026-12-25). Model less loop
+       bench, the phase margin differs by -0.12 deg at tt, +0.39 deg at
+       ss, -0.82 deg at ff, +0.31 deg at ss_bcs and -0.68 deg at ff_wcs,
+       and by 0.91 deg at most over all 63 points of the five corners,
+       their supply and temperature ends and both common-mode ends
+       (ss_bcs, -40 C, 3.6 V, 0.2 V). The crossing differs by -3.4 % to
+       +4.9 % (``python3 -m overtrim.sizing --compare`` on 2026-12-25).
+       tests/test_sizing.py,
+       test_phase_margin_of_the_record_against_the_loop_bench, holds 2 deg
+       and 5 % at the five corners.
 
 2. Cases from a second reading
 ==============================
 
 A second reading of the plan and the specification, without simulation,
-raised the two cases below. Both concern the op-amp, whose schematic is
-built and signed off row by row before layout, while its layout is not
-drawn yet. The first stage that the primitives already form was simulated
-for S1 as well.
+raised the two cases below. Both concern the op-amp, which is now drawn and
+signed off on its extracted netlist in CI. The first stage that the
+primitives form was simulated for S1 as well.
 
 .. list-table::
    :header-rows: 1
@@ -263,27 +476,30 @@ for S1 as well.
        mid-supply, at every corner and crossing, in the search and again
        after layout.
      - The first stage alone does not show the failure. The bench
-       first_stage (pair_p on mirror_n with its tail from mirror_p) ran on
-       the extracted cells in ``signoff sim signoff/primitives.toml
-       first_stage`` at tt, ss and ff, each at 3.0 V and 3.6 V and at -40 C
-       and 125 C. At 0.2 V the pair keeps 0.49 V to 0.70 V of source-drain
-       voltage, because the HV PMOS needs about 1.35 V of source-gate
-       voltage against 0.86 V to 1.02 V on the load mirror's gate. At
-       VDD - 1.4 V the tail keeps 0.40 V to 0.61 V and its current stays
-       within 49.7 uA to 50.3 uA. The first cut of the op-amp checks the
-       same headroom on its schematic (row R14). The loop_cm bench reads
-       at least 86.2 dB, 23.3 MHz and 61.7 deg at the two ends of the five
-       corners at their own supply and temperature, and an offset shift of
-       at most 20.4 uV (``python3 -m overtrim.sizing --compare``). In
-       ``signoff run signoff/opamp.toml`` the rows dc_gain_cm_ends,
-       gbw_cm_ends and phase_margin_cm_ends hold on the schematic at both
-       ends of the five corners at -40 C and 125 C, 3.0 V and 3.6 V (40
-       values each), with at least 85.9 dB (ff_wcs, 125 C, 3.0 V, 0.2 V),
-       23.3 MHz (ss, 125 C, 3.0 V, VDD - 1.4 V) and 61.7 deg (ss_bcs,
-       125 C, 3.0 V, 0.2 V). On the extracted op-amp (``signoff run signoff/opamp.toml`` on 2026-12-25)
-       they hold with at least 85.8 dB (ff_wcs, 125 C, 3.0 V), 22.7 MHz
-       (ss, 125 C, 3.0 V, VDD - 1.4 V) and 58.3 deg (ss_bcs, 125 C,
-       3.0 V).
+       first_stage (pair_p on mirror_n with its tail from mirror_p) runs on
+       the extracted cells at tt, ss and ff, each at 3.0 V and 3.6 V and at
+       -40 C and 125 C. In ``signoff run signoff/primitives.toml`` on
+       2026-12-25 at the present sizes, the pair keeps 0.51 V to 0.71 V of
+       source-drain voltage at 0.2 V, and at VDD - 1.4 V the tail keeps
+       0.39 V to 0.59 V while its current stays within 49.7 uA to 50.3 uA.
+       The pair keeps that headroom because the HV PMOS needs about 1.35 V
+       of source-gate voltage against 0.86 V to 1.02 V on the load
+       mirror's gate (earlier record, ``signoff sim
+       signoff/primitives.toml first_stage`` on 2026-12-25). The first cut
+       of the op-amp checks the same headroom on its schematic (row R14).
+       At the two ends of the five corners at their own supply and
+       temperature, the loop_cm bench reads at least 85.1 dB (ss and
+       ss_bcs, 125 C, 3.0 V, 0.2 V), 23.52 MHz (ss, 125 C, 3.0 V,
+       VDD - 1.4 V) and 62.57 deg (ss_bcs, 125 C, 3.0 V, 0.2 V), and an
+       offset shift of at most 20.4 uV (ss_bcs, 125 C, 3.0 V, 0.2 V). Over
+       the supply and temperature ends as well it reads at least 84.93 dB
+       (ff, 125 C, 3.0 V, 0.2 V) (``python3 -m overtrim.sizing --compare``
+       on 2026-12-25). On the extracted op-amp the rows dc_gain_cm_ends,
+       gbw_cm_ends and phase_margin_cm_ends hold at both ends of the five
+       corners at -40 C and 125 C, 3.0 V and 3.6 V (40 values each), with
+       at least 84.93 dB (ff, 125 C, 3.0 V, 0.2 V), 22.39 MHz (ss, 125 C,
+       3.0 V, VDD - 1.4 V) and 57.40 deg (ss_bcs, 125 C, 3.0 V, 0.2 V)
+       (``signoff run signoff/opamp.toml`` on 2026-12-25).
    * - S2
      - The crossing study runs only the shortest bench of each block, which
        for the op-amp is the supply bench, so the phase margin and the
@@ -292,15 +508,25 @@ for S1 as well.
      - The loop, slew and trim benches run on the extracted op-amp at every
        crossing, outside CI, and every miss is mended or listed before a
        release.
-     - The crossing rows run in ``signoff run signoff/opamp.toml`` on the
-       schematic at every corner's -40 C and 125 C, 3.0 V and 3.6 V (20
-       values each). The least are 87.5 dB of gain (ff_wcs, 125 C,
-       3.6 V), 23.4 MHz (ss, 125 C, 3.0 V), 61.9 deg (ss_bcs, 125 C,
-       3.0 V), 23.7 V/us rising and 27.2 V/us falling, and the greatest
-       supply current 0.594 mA. Since the layout exists they are judged
-       on the extracted netlist in every CI run; ``signoff run signoff/opamp.toml`` on 2026-12-25 read
-       at least 87.3 dB (ff_wcs, 125 C, 3.6 V), 22.8 MHz (ss, 125 C,
-       3.0 V), 58.4 deg (ss_bcs, 125 C, 3.0 V), 22.7 V/us rising and
-       25.9 V/us falling (ss, 125 C, 3.0 V), and at most 0.597 mA (ff,
-       -40 C, 3.6 V). The trim bench is not built, so its crossings stay
-       open (unbuilt:study:crossings).
+     - The crossing rows run in ``signoff run signoff/opamp.toml`` at
+       every corner's -40 C and 125 C, 3.0 V and 3.6 V (20 values each),
+       and are judged on the extracted op-amp in every CI run. On
+       2026-12-25 they read at least 86.55 dB of gain (ff, 125 C, 3.6 V),
+       22.52 MHz (ss, 125 C, 3.0 V), 57.53 deg (ss_bcs, 125 C, 3.0 V),
+       22.91 V/us rising and 25.81 V/us falling (ss, 125 C, 3.0 V), and at
+       most 0.644 mA of supply current (ff, 125 C, 3.6 V). The same points
+       on the schematic read at least 86.55 dB, 23.66 MHz, 62.72 deg,
+       23.79 V/us and 26.94 V/us, and at most 0.644 mA (``python3 -m
+       overtrim.sizing --compare`` on 2026-12-25). The trim bench runs
+       inside the sign-off too. The trimmed_offset_ends row trims each of
+       40 samples once at 27 C and 3.3 V and judges it at the four supply
+       and temperature ends of tt, ss and ff, and it read 1 at each on the
+       extracted op-amp in that run (row R6). The passives corners ss_bcs
+       and ff_wcs are not judged for the trim (row R16). That run ended in
+       SIGNOFF FAIL on its spec check alone, with its 5 faults caught. The
+       spec check failed only on the pending rows opamp:spec:trimmed_offset
+       and opamp:spec:trimmed_offset_ends, because nothing failed under
+       them.
+       Both rows were met, and the two pending rows have since been taken
+       off signoff/pending. CI extracts capacitance only, and the run with
+       wire resistance stands outside CI (tool:ngspice:rc-extraction).

@@ -26,6 +26,10 @@ SIZES   = {"width_um": ("width", "um"), "height_um": ("height", "um"), "area_um2
 # Datasheet column of each netlist that signoff names in its values
 RUNS = {"schematic": "pre-layout", "layout": "post-layout"}
 
+# The trim bench's rows make a section of their own, its offsets counted in bins of BIN_UV
+TRIM   = "trim"
+BIN_UV = 50
+
 # Rows in these units shift in percent of the pre-layout value, every other
 # row in its own unit, because dB and deg are already ratios or angles.
 PERCENT = {"MHz", "V/us", "mA", "nV/rtHz"}
@@ -48,6 +52,11 @@ PINS = {
     "INN":   ("input",  "inverting input, 0.2 V to VDD - 1.4 V"),
     "OUT":   ("output", "output, CL = 5 pF"),
     "IBIAS": ("input",  "bias reference, 10 uA drawn out of the pin"),
+    "TRIM0": ("input",  "trim bit 0, 0 V or VDD; TRIM4 is the MSB"),
+    "TRIM1": ("input",  "trim bit 1, 0 V or VDD; TRIM4 is the MSB"),
+    "TRIM2": ("input",  "trim bit 2, 0 V or VDD; TRIM4 is the MSB"),
+    "TRIM3": ("input",  "trim bit 3, 0 V or VDD; TRIM4 is the MSB"),
+    "TRIM4": ("input",  "trim bit 4, 0 V or VDD; TRIM4 is the MSB"),
 }
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -231,18 +240,20 @@ def shift(row, before, after):
 
 
 def measure(rows, corners, benches, runs):
-    """Each bench row with an entry per run that holds it, and the rows left out with a reason.
+    """Each bench row with an entry per run that holds it, the rows left out with a reason,
+    the size rows, and the trim bench's rows with their values per run.
 
     runs maps a netlist to its values and whether its command ran samples. A
     row whose bench is listed must be in every run, a sampled row in every
-    run whose command ran samples.
+    run whose command ran samples. The trim bench's rows get no entry,
+    because section 5 reads them whole.
     """
     for netlist, (values, _) in runs.items():
         unknown = sorted(set(values) - {row["name"] for row in rows})
         if unknown:
             raise DatasheetError(f"{RUNS[netlist]} values of rows not in the specification: "
                                  f"{', '.join(unknown)}")
-    measured, missing, sizes = [], [], []
+    measured, missing, sizes, trims = [], [], [], []
     for row in rows:
         name, bench = row["name"], row["figure"].split(".")[0]
         if size_of(row, benches):
@@ -270,8 +281,185 @@ def measure(rows, corners, benches, runs):
             continue
         if len(found) == 2:
             same_points(row, found["schematic"], found["layout"])
+        if bench == TRIM:
+            trims.append((row, found))
+            continue
         measured.append((row, {netlist: entry(row, held, corners) for netlist, held in found.items()}))
-    return measured, missing, sizes
+    return measured, missing, sizes, trims
+
+
+# ---------------------------------------------------------------------------
+# Offset trim
+# ---------------------------------------------------------------------------
+# Figure, statistic and unit of each row that the trim section reads
+TRIM_ROWS = {
+    "low":         ("trim.range_low_uv",    None,    "uV"),
+    "high":        ("trim.range_high_uv",   None,    "uV"),
+    "step":        ("trim.step_uv",         None,    "uV"),
+    "msb":         ("trim.msb_step",        None,    "step"),
+    "raw":         ("trim.vos_raw_uv",      "sigma", "uV"),
+    "trimmed":     ("trim.vos_trimmed_uv",  None,    "uV"),
+    "ends":        ("trim.vos_ends_uv",     None,    "uV"),
+    "within":      ("trim.vos_within",      "mean",  ""),
+    "within_ends": ("trim.vos_within_ends", "mean",  ""),
+}
+STATISTIC = re.compile(r"^(?P<kind>\w+) of (?P<count>\d+) samples$")
+
+
+def trim_rows(rows):
+    """The one row of each figure that the trim section reads."""
+    found = {}
+    for key, (figure, statistic, unit) in TRIM_ROWS.items():
+        held = [row for row in rows if row["figure"] == figure and row.get("statistic") == statistic]
+        kind = f"{statistic} row" if statistic else "row of every sample"
+        if len(held) != 1:
+            raise DatasheetError(f"the trim section reads one {kind} of figure {figure}, "
+                                 f"the specification has {len(held)}")
+        if held[0].get("unit", "") != unit:
+            raise DatasheetError(f"row {held[0]['name']}: unit '{held[0].get('unit', '')}', "
+                                 f"the trim section reads {figure} in '{unit}'")
+        found[key] = held[0]
+    return found
+
+
+def _trim_place(row, where, unit, corners):
+    match = WHERE.match(where)
+    if not match or match["corner"] not in corners or match["temp"] or match["vdd"]:
+        raise DatasheetError(f"row {row['name']}: place '{where}' is not a corner of the specification "
+                             f"at its own temperature and supply")
+    if unit != row.get("unit", ""):
+        raise DatasheetError(f"row {row['name']}: unit '{unit}' at '{where}', the row gives "
+                             f"'{row.get('unit', '')}'")
+    return match
+
+
+def trim_samples(row, values, corners):
+    """Values of a row of every sample, by corner and sample number."""
+    found = {}
+    for where, value, unit in values:
+        match = _trim_place(row, where, unit, corners)
+        if match["sample"] is None:
+            raise DatasheetError(f"row {row['name']}: place '{where}' names no sample")
+        samples = found.setdefault(match["corner"], {})
+        if int(match["sample"]) in samples:
+            raise DatasheetError(f"row {row['name']}: '{where}' twice")
+        samples[int(match["sample"])] = value
+    return found
+
+
+def trim_statistic(row, values, corners):
+    """Value and sample count of a statistic row, by corner."""
+    found = {}
+    for where, value, unit in values:
+        match = _trim_place(row, where, unit, corners)
+        statistic = STATISTIC.match(match["statistic"] or "")
+        if not statistic or statistic["kind"] != row["statistic"]:
+            raise DatasheetError(f"row {row['name']}: place '{where}' is not a {row['statistic']} "
+                                 f"over samples")
+        if match["corner"] in found:
+            raise DatasheetError(f"row {row['name']}: two values at {match['corner']}")
+        found[match["corner"]] = (value, int(statistic["count"]))
+    return found
+
+
+def trim_limit(rows, corners, names):
+    """vos_limit of the trim corners in uV, one for all, and the same as the rows' max."""
+    limits = set()
+    for name in names:
+        value = corners[name].get("params", {}).get("vos_limit")
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            raise DatasheetError(f"corner {name}: vos_limit '{value}' is not a limit in V")
+        limits.add(round(value * 1e6, 6))
+    if len(limits) != 1:
+        raise DatasheetError(f"corners {', '.join(names)}: vos_limit differs ({sorted(limits)} uV)")
+    limit = limits.pop()
+    for row in rows:
+        if "max" in row and abs(row["max"] - limit) > 1e-6:
+            raise DatasheetError(f"row {row['name']}: max {row['max']:g} uV against vos_limit {limit:g} uV")
+    return limit
+
+
+def bins(limit):
+    """Upper edge of each bin of BIN_UV up to the limit, the last one no wider."""
+    edges = [BIN_UV * index for index in range(1, math.ceil(limit / BIN_UV))]
+    return edges + [limit]
+
+
+def histogram(row, values, edges):
+    """Count of values in each bin, upper edge included, and one count beyond the last."""
+    counts = [0] * (len(edges) + 1)
+    for value in values:
+        if value < 0:
+            raise DatasheetError(f"row {row['name']}: magnitude {value:g} below zero")
+        counts[next((index for index, edge in enumerate(edges) if value <= edge), len(edges))] += 1
+    return counts
+
+
+def _spread(values):
+    return min(values), max(values)
+
+
+def trim_figures(rows, corners, trims):
+    """Every figure of the trim section, from the post-layout run when it holds them."""
+    used = trim_rows(rows)
+    held = {row["name"]: found for row, found in trims}
+    netlist = "layout" if any("layout" in found for found in held.values()) else "schematic"
+    values = {}
+    for key, row in used.items():
+        if netlist not in held.get(row["name"], {}):
+            raise DatasheetError(f"row {row['name']}: no {RUNS[netlist]} values, which the trim "
+                                 f"section reads")
+        values[key] = held[row["name"]][netlist]
+
+    samples = {key: trim_samples(used[key], values[key], corners)
+               for key in ("low", "high", "step", "msb", "trimmed", "ends")}
+    statistics = {key: trim_statistic(used[key], values[key], corners)
+                  for key in ("raw", "within", "within_ends")}
+
+    # one set of samples at each corner
+    names = [name for name in corners if name in samples["trimmed"]]
+    drawn = {name: set(samples["trimmed"][name]) for name in names}
+    for key in ("low", "high", "step", "ends"):
+        if {name: set(found) for name, found in samples[key].items()} != drawn:
+            raise DatasheetError(f"rows {used['trimmed']['name']} and {used[key]['name']}: "
+                                 f"the corners or samples differ")
+    sizes = {name: len(found) for name, found in drawn.items()}
+    for key in ("within", "within_ends"):
+        counts = {name: count for name, (_, count) in statistics[key].items()}
+        if counts != sizes:
+            raise DatasheetError(f"row {used[key]['name']}: {counts} samples, but row "
+                                 f"{used['trimmed']['name']} has {sizes}")
+
+    limit = trim_limit([used["trimmed"], used["ends"]], corners, names)
+    edges = bins(limit)
+    ranges = {}
+    for name in names:
+        low, high = samples["low"][name], samples["high"][name]
+        ranges[name] = {"low": _spread(low.values()), "high": _spread(high.values()),
+                        "step": _spread(samples["step"][name].values()),
+                        "inside": sum(1 for number in low if low[number] < 0 < high[number]),
+                        "count": len(low)}
+    monotonic = {}
+    for name in (name for name in corners if name in samples["msb"]):
+        steps = list(samples["msb"][name].values())
+        monotonic[name] = {"above": sum(1 for step in steps if step > 0), "count": len(steps),
+                           "spread": _spread(steps)}
+    return {
+        "netlist":   netlist,
+        "rows":      used,
+        "corners":   names,
+        "limit":     limit,
+        "edges":     edges,
+        "range":     ranges,
+        "monotonic": monotonic,
+        "raw":       {name: statistics["raw"][name] for name in corners if name in statistics["raw"]},
+        "histogram": {key: {name: histogram(used[key], samples[key][name].values(), edges) for name in names}
+                      for key in ("trimmed", "ends")},
+        "greatest":  {key: {name: max(samples[key][name].values()) for name in names}
+                      for key in ("trimmed", "ends")},
+        "yield":     {key: {name: statistics[key][name][0] for name in names}
+                      for key in ("within", "within_ends")},
+    }
 
 
 # ---------------------------------------------------------------------------
@@ -346,6 +534,124 @@ def _wrap(text, width=76):
     return lines + [line]
 
 
+def _series(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def _spread_text(pair):
+    return f"{_number(pair[0])} to {_number(pair[1])}"
+
+
+def _heading(text):
+    return [text, "-" * len(text), ""]
+
+
+def trim_section(number, figures, extracted):
+    """Section lines of the offset trim, extracted telling whether a post-layout run was given."""
+    names, rows, limit = figures["corners"], figures["rows"], figures["limit"]
+    widths = (20, 5) + (16,) * len(names)
+    out = [f"{number}. Offset trim", "=" * len(f"{number}. Offset trim"), ""]
+    if figures["netlist"] == "layout":
+        source = "The figures of this section are from the post-layout run, on the extracted netlist."
+    elif extracted:
+        source = ("The figures of this section are from the pre-layout run, on the schematic, because "
+                  "the post-layout run left its samples out.")
+    else:
+        source = ("The figures of this section are from the pre-layout run, on the schematic, because "
+                  "the layout is not extracted yet.")
+    out += _wrap("TRIM0 to TRIM4 set a 5-bit offset-binary code with TRIM4 as the MSB, and code 16 is "
+                 "the zero of the trim DAC. A higher code moves OUT up. The trim bench drives the "
+                 "op-amp as a follower at VCM 1.2 V and trims each mismatch sample once at 27 C and "
+                 "3.3 V by successive approximation, reading OUT alone. The code is then held, and "
+                 "the offset is read at the corner and at -40 C and 125 C with 3.0 V and 3.6 V of the "
+                 f"corner's process. {source}") + [""]
+
+    # range and step
+    out += _heading(f"{number}.1 Range and step")
+    out += _wrap("The offsets at codes 0 and 31 and the mean step, which is the change from code 0 to "
+                 "code 31 over 31, are read at 27 C and 3.3 V of each corner's process. The table "
+                 "below gives the least and the greatest of each over the samples, and the number of "
+                 "samples whose offset lies below zero at code 0 and above zero at code 31, so that "
+                 "the search can reach zero.") + [""]
+    ranges = figures["range"]
+    lines = [("offset at code 0", "uV", *(_spread_text(ranges[name]["low"]) for name in names)),
+             ("offset at code 31", "uV", *(_spread_text(ranges[name]["high"]) for name in names)),
+             ("mean step", "uV", *(_spread_text(ranges[name]["step"]) for name in names)),
+             ("zero within range", "", *(f"{ranges[name]['inside']} of {ranges[name]['count']}"
+                                         for name in names))]
+    out += [_table(("figure", "unit", *names), lines, widths), ""]
+
+    # monotonicity
+    monotonic = figures["monotonic"]
+    out += _heading(f"{number}.2 Monotonicity")
+    out += _wrap("Every bit changes from code 15 to code 16, so a binary DAC is least likely to be "
+                 f"monotonic there. The table below gives that step (row {rows['msb']['name']}) in "
+                 "units of the sample's own mean step, with the number of samples in which it is "
+                 "above zero.") + [""]
+    lines = [(name, f"{found['above']} of {found['count']}", _number(found["spread"][0]),
+              _number(found["spread"][1])) for name, found in monotonic.items()]
+    out += [_table(("corner", "above zero", "least", "greatest"), lines, (7, 10, 8, 8)), ""]
+    below = sum(found["count"] - found["above"] for found in monotonic.values())
+    if below:
+        out += _wrap(f"The step is zero or below in {below} of "
+                     f"{sum(found['count'] for found in monotonic.values())} samples, where the "
+                     "DAC is not monotonic.") + [""]
+    else:
+        out += ["The step is above zero in every sample.", ""]
+
+    # offset after trim
+    labels = [f"{lower:g} to {upper:g}" for lower, upper in zip([0] + figures["edges"], figures["edges"])]
+    labels.append(f"above {limit:g}")
+
+    def counts(key):
+        found = figures["histogram"][key]
+        lines = [(label, *(found[name][index] for name in names)) for index, label in enumerate(labels)]
+        greatest = figures["greatest"][key]
+        lines.append(("greatest", *(_number(greatest[name]) for name in names)))
+        return [_table(("magnitude, uV", *names), lines, (20,) + (8,) * len(names)), ""]
+
+    # A value just past the limit rounds to it, so the samples beyond are counted instead.
+    def judged(key):
+        row = rows[key]
+        if "max" not in row:
+            return ""
+        verdict = status(row, max(figures["greatest"][key].values()))
+        beyond = sum(found[-1] for found in figures["histogram"][key].values())
+        count = sum(figures["range"][name]["count"] for name in names)
+        words = f" in {beyond} of {count} samples" if beyond else ""
+        return f" Row {row['name']} allows {row['max']:g} uV in every sample and is {verdict}{words}."
+
+    out += _heading(f"{number}.3 Offset after trim")
+    sigma = _series(f"{_number(value)} uV over {count} samples at {name}"
+                    for name, (value, count) in figures["raw"].items())
+    out += _wrap(f"Before trim, the offset has a standard deviation of {sigma}. The table below "
+                 "counts the samples of each corner by the magnitude of the offset after trim at the "
+                 f"corner itself, in bins of {BIN_UV} uV up to vos_limit ({limit:g} uV) and one "
+                 f"beyond it, each bin holding its upper edge.{judged('trimmed')}") + [""]
+    out += counts("trimmed")
+
+    out += _heading(f"{number}.4 Offset at the ends")
+    out += _wrap("The table below counts the samples likewise by the largest magnitude of the offset "
+                 "after trim over the four ends, -40 C and 125 C with 3.0 V and 3.6 V, with the code "
+                 f"held from 27 C and 3.3 V.{judged('ends')}") + [""]
+    out += counts("ends")
+
+    # yield
+    out += _heading(f"{number}.5 Yield")
+    out += _wrap("The share of the samples within vos_limit, at the corner alone and at the corner "
+                 "and the four ends together, is given below for each corner. Each row is judged "
+                 "on its least share.") + [""]
+    lines = []
+    for key in ("within", "within_ends"):
+        row, found = rows[key], figures["yield"][key]
+        least = min(found.values())
+        lines.append((row["name"], _limit(row, "min"), *(_number(found[name]) for name in names),
+                      status(row, least)))
+    out += [_table(("row", "min", *names, "status"), lines, (20, 5) + (8,) * len(names) + (17,)), ""]
+    return out
+
+
 def render(rows, corners, benches, values, command, date,
            extracted=None, extracted_command=None, layout=None):
     runs = {"schematic": (values, samples_run(command))}
@@ -353,7 +659,8 @@ def render(rows, corners, benches, values, command, date,
         if not extracted_command:
             raise DatasheetError("post-layout values without the command that wrote them")
         runs["layout"] = (extracted, samples_run(extracted_command))
-    measured, missing, sizes = measure(rows, corners, benches, runs)
+    measured, missing, sizes, trims = measure(rows, corners, benches, runs)
+    figures = trim_figures(rows, corners, trims) if trims else None
     if layout is None:
         missing += [(row, "no layout yet") for row in sizes]
 
@@ -375,7 +682,8 @@ def render(rows, corners, benches, values, command, date,
     out += ["3. Conditions", "=============", "",
             "Every row holds at the corners below with CL = 5 pF, and rows marked at the",
             "ends also at -40 C and 125 C with 3.0 V and 3.6 V of each corner's process.",
-            "Mismatch rows take 40 samples at tt.", "",
+            "Mismatch rows take 40 samples at tt"
+            + (f", and the trim rows at {_series(figures['corners'])}." if figures else "."), "",
             _table(("corner", "process", "VDD", "temp", "rppd", "cap_cmim"), corner_lines,
                    (7, 7, 5, 6, 5, 8)), ""]
 
@@ -410,6 +718,9 @@ def render(rows, corners, benches, values, command, date,
                       judged["status"]))
     out += [_table(("row", "min", "max", "unit", "pre-layout", "post-layout", "shift", "status"),
                    lines, (24, 5, 5, 7, 10, 11, 16, 17)), ""]
+    if figures:
+        out += _wrap(f"The rows of the trim bench are given in section 5 from the "
+                     f"{RUNS[figures['netlist']]} run.") + [""]
     if extracted is not None:
         for netlist, other in (("schematic", "layout"), ("layout", "schematic")):
             alone = [row["name"] for row, found in measured if set(found) == {netlist}]
@@ -431,9 +742,13 @@ def render(rows, corners, benches, values, command, date,
                        [(row["name"], row["figure"], reason) for row, reason in missing],
                        (24, 22, 30)), ""]
 
-    # Layout
+    # Offset trim and layout
+    number = 5
+    if figures:
+        out += trim_section(number, figures, extracted is not None)
+        number += 1
     if layout is not None:
-        out += ["5. Layout", "=========", ""]
+        out += [f"{number}. Layout", "=" * len(f"{number}. Layout"), ""]
         out += _wrap(f"The layout of the {layout['cell']} cell is shown below, drawn by KLayout with "
                      f"the kit's layer properties from {layout['gds']}.") + [""]
         out += [f".. figure:: {layout['picture']}", f"   :alt: layout of the {layout['cell']} cell",

@@ -14,7 +14,9 @@ from overtrim.primitives import (GRID, MIN_FINGER, MIN_LENGTH, MODELS, PLATE_MIN
 from overtrim.record import RecordError
 
 CELL  = "opamp"
-PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
+TRIM_BITS = 5
+TRIM_PINS = [f"TRIM{bit}" for bit in range(TRIM_BITS)]
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"] + TRIM_PINS
 
 # ---------------------------------------------------------------------------
 # Devices and their nets (drain, gate, source, bulk)
@@ -38,6 +40,56 @@ CC_KEYS      = {"side", "units"}
 RZ_KEYS      = {"w", "l", "segments"}
 TOP_KEYS     = {"ibias_ua"}
 
+# ---------------------------------------------------------------------------
+# Trim DAC devices and rule
+# ---------------------------------------------------------------------------
+# Bit k takes weights[k] unit pairs. Each pair's A side drains into DA and
+# its B side into X1, and its gates take VP and VN from the drive resistor
+# the way the bit's level sets. units counts a device's instances in the
+# cell, so the aux devices count both sides.
+TRIM_DEVICES = {
+    "aux":    ("pmos", "unit pair device, A and B sides"),
+    "tail":   ("pmos", "unit pair tail"),
+    "copy":   ("pmos", "bias copy through the drive resistor"),
+    "diode":  ("nmos", "drive diode"),
+    "switch": ("nmos", "steering switch"),
+    "inv_p":  ("pmos", "bit inverter, pull-up"),
+    "inv_n":  ("nmos", "bit inverter, pull-down"),
+}
+TRIM_KEYS   = {"weights", "code", "rd"} | set(TRIM_DEVICES)
+RD_KEYS     = {"w", "l", "segments"}
+WEIGHTS     = [1, 2, 4, 8, 16]
+CODE        = 16
+SWITCHES    = 4
+
+# A high bit takes GA to VN and GB to VP, so the A side carries more and
+# OUT of a follower rises with the code.
+HIGH_A, HIGH_B = "VN", "VP"
+
+# The step is twice the drive times the unit pair's share of M1's current,
+# because a unit pair runs at M1's current density.
+STEP_MV      = 0.24
+DRIVE_MV     = 20.0
+COPY_UA      = 1.0
+AUX_AREA     = 28.0
+
+# A tail of 0.78/2 um, M8's finger cut to the pair's current, ran 13 % above
+# its ratio and moved 5 % over temperature, so tails are made this wide at
+# least by a longer channel.
+TAIL_LEAST_W = 1.5
+
+# drive resistor, rppd at tt: sheet (Ohm), width offset (um), both heads (Ohm um)
+RD_W         = 1.0
+RD_MAX_L     = 12.0
+RPPD_SHEET   = 260.0
+RPPD_WIDEN   = 0.006
+RPPD_HEADS   = 70.0
+
+# switches and inverters, w and l
+SWITCH_SIZE  = (1.0, 0.45)
+INV_P_SIZE   = (2.0, 0.40)
+INV_N_SIZE   = (1.0, 0.45)
+
 
 @dataclass(frozen=True)
 class Device:
@@ -58,6 +110,27 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Trim:
+    weights:     tuple
+    code:        int
+    aux:         Device
+    tail:        Device
+    copy:        Device
+    diode:       Device
+    switch:      Device
+    inv_p:       Device
+    inv_n:       Device
+    rd_w:        float
+    rd_l:        float
+    rd_segments: int
+
+    def sizes(self):
+        """Everything the rule sets, weights and code left out."""
+        return ({name: getattr(self, name) for name in TRIM_DEVICES},
+                (self.rd_w, self.rd_l, self.rd_segments))
+
+
+@dataclass(frozen=True)
 class Design:
     devices:     dict
     cc_side:     float
@@ -66,6 +139,7 @@ class Design:
     rz_l:        float
     rz_segments: int
     ibias_ua:    float
+    trim:        Trim = None
 
 
 # ---------------------------------------------------------------------------
@@ -95,12 +169,12 @@ def _keys(path, where, entry, known):
         raise RecordError(f"{path}: [{where}] has unknown keys {', '.join(unknown)}")
 
 
-def _device(path, name, entry):
-    where = f"opamp.{name}"
+def _device(path, name, entry, kind=None, where=None):
+    where = where or f"opamp.{name}"
+    kind = kind or DEVICES[name][0]
     if not isinstance(entry, dict):
         raise RecordError(f"{path}: [{where}] is not a table")
     _keys(path, where, entry, DEVICE_KEYS)
-    kind = DEVICES[name][0]
     if entry.get("type") != kind:
         raise RecordError(f"{path}: [{where}] type = {entry.get('type')!r}, {name} is {kind}")
     w = _number(path, where, entry, "w")
@@ -117,10 +191,70 @@ def _device(path, name, entry):
     return Device(name, kind, float(w), float(l), ng, units)
 
 
+def _rppd(path, where, entry):
+    w = _number(path, where, entry, "w")
+    l = _number(path, where, entry, "l")
+    for key, value, least in (("w", w, RPPD_MIN_W), ("l", l, RPPD_MIN_L)):
+        _grid(path, where, key, value)
+        if value < least - 1e-9:
+            raise RecordError(f"{path}: [{where}] {key} = {value} um is below {least} um")
+    return float(w), float(l), _number(path, where, entry, "segments", integer=True)
+
+
+def _weights(path, entry):
+    weights = entry.get("weights")
+    if (not isinstance(weights, list) or len(weights) != TRIM_BITS
+            or any(isinstance(weight, bool) or not isinstance(weight, int) or weight < 1
+                   for weight in weights)):
+        raise RecordError(f"{path}: [opamp.trim] weights = {weights!r} must be a list of "
+                          f"{TRIM_BITS} positive whole numbers, one a bit from TRIM0")
+    if sorted(weights) != WEIGHTS:
+        raise RecordError(f"{path}: [opamp.trim] weights = {weights!r} must hold each of "
+                          f"{', '.join(map(str, WEIGHTS))} once")
+    return tuple(weights)
+
+
+def unit_counts(weights):
+    """Instances of each per-bit device that the weights call for."""
+    pairs = sum(weights)
+    return {"aux": 2 * pairs, "tail": pairs, "switch": SWITCHES * len(weights),
+            "inv_p": len(weights), "inv_n": len(weights)}
+
+
+def _trim(path, top):
+    entry = top.get("trim")
+    if not isinstance(entry, dict):
+        raise RecordError(f"{path}: no [opamp.trim] (trim DAC weights, code and sizes)")
+    _keys(path, "opamp.trim", entry, TRIM_KEYS)
+    weights = _weights(path, entry)
+    code = entry.get("code")
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** TRIM_BITS:
+        raise RecordError(f"{path}: [opamp.trim] code = {code!r} must be a whole number "
+                          f"from 0 to {2 ** TRIM_BITS - 1}")
+    devices = {}
+    for name, (kind, role) in TRIM_DEVICES.items():
+        if name not in entry:
+            raise RecordError(f"{path}: no [opamp.trim.{name}] ({role})")
+        devices[name] = _device(path, name, entry[name], kind, f"opamp.trim.{name}")
+    for name, count in unit_counts(weights).items():
+        if devices[name].units != count:
+            raise RecordError(f"{path}: [opamp.trim.{name}] units = {devices[name].units}, "
+                              f"the weights call for {count}")
+    tail, copy = devices["tail"], devices["copy"]
+    if (tail.w, tail.l, tail.ng) != (copy.w, copy.l, copy.ng):
+        raise RecordError(f"{path}: the trim copy and tail must share one unit device")
+    if not isinstance(entry.get("rd"), dict):
+        raise RecordError(f"{path}: no [opamp.trim.rd] (drive resistor)")
+    _keys(path, "opamp.trim.rd", entry["rd"], RD_KEYS)
+    rd_w, rd_l, rd_segments = _rppd(path, "opamp.trim.rd", entry["rd"])
+    return Trim(weights=weights, code=code, rd_w=rd_w, rd_l=rd_l, rd_segments=rd_segments,
+                **devices)
+
+
 def load(path):
     path = Path(path)
     top = record.cell_entry(record.load(path), CELL, path)
-    _keys(path, CELL, top, TOP_KEYS | set(DEVICES) | {"cc", "rz"})
+    _keys(path, CELL, top, TOP_KEYS | set(DEVICES) | {"cc", "rz", "trim"})
     devices = {}
     for name in DEVICES:
         if name not in top:
@@ -141,19 +275,90 @@ def load(path):
     side = _number(path, "opamp.cc", cc, "side")
     if side < PLATE_MIN - 1e-9:
         raise RecordError(f"{path}: [opamp.cc] side = {side} um is below {PLATE_MIN} um")
-    rz_w = _number(path, "opamp.rz", rz, "w")
-    rz_l = _number(path, "opamp.rz", rz, "l")
-    for key, value, least in (("w", rz_w, RPPD_MIN_W), ("l", rz_l, RPPD_MIN_L)):
-        _grid(path, "opamp.rz", key, value)
-        if value < least - 1e-9:
-            raise RecordError(f"{path}: [opamp.rz] {key} = {value} um is below {least} um")
+    rz_w, rz_l, rz_segments = _rppd(path, "opamp.rz", rz)
     _grid(path, "opamp.cc", "side", side)
     return Design(devices=devices,
                   cc_side=float(side),
                   cc_units=_number(path, "opamp.cc", cc, "units", integer=True),
-                  rz_w=float(rz_w), rz_l=float(rz_l),
-                  rz_segments=_number(path, "opamp.rz", rz, "segments", integer=True),
-                  ibias_ua=float(_number(path, "opamp", top, "ibias_ua")))
+                  rz_w=rz_w, rz_l=rz_l, rz_segments=rz_segments,
+                  ibias_ua=float(_number(path, "opamp", top, "ibias_ua")),
+                  trim=_trim(path, top))
+
+
+# ---------------------------------------------------------------------------
+# Trim DAC rule
+# ---------------------------------------------------------------------------
+def _snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def _sized(name, size, units):
+    kind = TRIM_DEVICES[name][0]
+    return Device(name, kind, size[0], size[1], 1, units)
+
+
+def trim_rule(devices, ibias_ua, weights=WEIGHTS, code=CODE):
+    """Trim DAC sizes from the op-amp's devices and bias current.
+
+    Each unit pair runs at M1's current density, so its share of M1's
+    current sets the step: twice the drive times that share. The tail
+    unit is M8's finger scaled to the pair's current, and stretched in
+    length until it is wide enough, because a narrow tail runs far from
+    its ratio. The copy is whole tail units, and the drive resistor is
+    sized for the drive at the copy's current.
+    """
+    m1, m3, m5, m8 = (devices[name] for name in ("m1", "m3", "m5", "m8"))
+    counts = unit_counts(weights)
+
+    # unit pair device
+    pair_ua = ibias_ua * m5.units / m8.units / 2
+    m1_squares = m1.units * m1.w / m1.l
+    squares = STEP_MV / (2 * DRIVE_MV) * m1_squares
+    aux_l = _snap(math.sqrt(AUX_AREA / squares))
+    aux_w = _snap(squares * aux_l)
+    tail_ua = 2 * pair_ua / m1_squares * aux_w / aux_l
+
+    # tail unit from M8's finger
+    finger_ua = ibias_ua / (m8.units * m8.ng)
+    finger_w = m8.w / m8.ng * tail_ua / finger_ua
+    stretch = 1
+    while _snap(finger_w * stretch) < TAIL_LEAST_W:
+        stretch += 1
+    tail = (_snap(finger_w * stretch), _snap(m8.l * stretch))
+
+    # copy and drive resistor
+    copy_units = max(1, round(COPY_UA / tail_ua))
+    ohms = DRIVE_MV / (copy_units * tail_ua) * 1e3
+    longest = RPPD_SHEET * RD_MAX_L / (RD_W + RPPD_WIDEN) + RPPD_HEADS / RD_W
+    segments = math.ceil(ohms / longest)
+    rd_l = _snap((ohms / segments - RPPD_HEADS / RD_W) * (RD_W + RPPD_WIDEN) / RPPD_SHEET)
+
+    return Trim(weights=tuple(weights), code=code,
+                aux=_sized("aux", (aux_w, aux_l), counts["aux"]),
+                tail=_sized("tail", tail, counts["tail"]),
+                copy=_sized("copy", tail, copy_units),
+                diode=Device("diode", m3.kind, m3.w, m3.l, m3.ng, 1),
+                switch=_sized("switch", SWITCH_SIZE, counts["switch"]),
+                inv_p=_sized("inv_p", INV_P_SIZE, counts["inv_p"]),
+                inv_n=_sized("inv_n", INV_N_SIZE, counts["inv_n"]),
+                rd_w=RD_W, rd_l=rd_l, rd_segments=segments)
+
+
+def trim_text(trim):
+    """The record's [opamp.trim] tables for a trim DAC."""
+    lines = ["# trim DAC, weights[k] unit pairs on TRIM<k>, the benches' code",
+             "[opamp.trim]",
+             f"weights = [{', '.join(str(weight) for weight in trim.weights)}]",
+             f"code    = {trim.code}", ""]
+    for name, (_, role) in TRIM_DEVICES.items():
+        device = getattr(trim, name)
+        lines += [f"# {role}", f"[opamp.trim.{name}]",
+                  f'type  = "{device.kind}"', f"w     = {device.w:g}", f"l     = {device.l:g}",
+                  f"ng    = {device.ng}", f"units = {device.units}", ""]
+    lines += ["# drive resistor, rppd segments in series from VP to VN", "[opamp.trim.rd]",
+              f"w        = {trim.rd_w:g}", f"l        = {trim.rd_l:g}",
+              f"segments = {trim.rd_segments}", ""]
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------
@@ -163,9 +368,50 @@ def _um(value):
     return f"{value:g}u"
 
 
+def _instances(lines, prefix, count, nets, device):
+    size = f"w={_um(device.w)} l={_um(device.l)} ng={device.ng}"
+    for unit in range(1, count + 1):
+        lines.append(f"{prefix}_{unit} {' '.join(nets)} {device.model} {size}")
+
+
+def _role(name, device):
+    return f"* trim {name} {TRIM_DEVICES[name][1]}, {device.w:g}/{device.l:g} um"
+
+
+def trim_lines(trim):
+    """The trim DAC's instances: drive, then each bit's pairs, switches and inverter."""
+    lines = [_role("copy", trim.copy)]
+    _instances(lines, "XTCOPY", trim.copy.units, ("VP", "IBIAS", "VDD", "VDD"), trim.copy)
+    lines.append(f"* trim drive {trim.rd_segments} x rppd {trim.rd_w:g}/{trim.rd_l:g} um in series")
+    for segment in range(1, trim.rd_segments + 1):
+        low = "VP" if segment == 1 else f"RD{segment - 1}"
+        high = "VN" if segment == trim.rd_segments else f"RD{segment}"
+        lines.append(f"XTRD_{segment} {low} {high} VSS rppd w={_um(trim.rd_w)} l={_um(trim.rd_l)}")
+    lines.append(_role("diode", trim.diode))
+    _instances(lines, "XTDIODE", trim.diode.units, ("VN", "VN", "VSS", "VSS"), trim.diode)
+    low_a, low_b = ({"VP": "VN", "VN": "VP"}[rail] for rail in (HIGH_A, HIGH_B))
+    for bit, weight in enumerate(trim.weights):
+        high, low, source = f"TRIM{bit}", f"TRIMB{bit}", f"S{bit}"
+        lines.append(f"* trim bit {bit}, {weight} unit pairs")
+        _instances(lines, f"XTT{bit}", weight, (source, "IBIAS", "VDD", "VDD"), trim.tail)
+        _instances(lines, f"XTA{bit}", weight, ("DA", f"GA{bit}", source, "VDD"), trim.aux)
+        _instances(lines, f"XTB{bit}", weight, ("X1", f"GB{bit}", source, "VDD"), trim.aux)
+        switches = [(f"GA{bit}", high, HIGH_A), (f"GA{bit}", low, low_a),
+                    (f"GB{bit}", high, HIGH_B), (f"GB{bit}", low, low_b)]
+        size = f"w={_um(trim.switch.w)} l={_um(trim.switch.l)} ng={trim.switch.ng}"
+        for index, (drain, gate, rail) in enumerate(switches, 1):
+            lines.append(f"XTS{bit}_{index} {drain} {gate} {rail} VSS {trim.switch.model} {size}")
+        for prefix, device, rail in (("XTIP", trim.inv_p, "VDD"), ("XTIN", trim.inv_n, "VSS")):
+            lines.append(f"{prefix}{bit} {low} {high} {rail} {rail} {device.model} "
+                         f"w={_um(device.w)} l={_um(device.l)} ng={device.ng}")
+    return lines
+
+
 def netlist(design, source):
+    """The flat netlist; a design without a trim DAC takes the rule's."""
+    trim = design.trim or trim_rule(design.devices, design.ibias_ua)
     lines = [
-        f"* {CELL}: two-stage Miller op-amp, flat, kit devices only",
+        f"* {CELL}: two-stage Miller op-amp with its trim DAC, flat, kit devices only",
         f"* generated by python3 -m overtrim.opamp from {source}; edit the record, not this file",
         "",
         f".subckt {CELL} {' '.join(PORTS)}",
@@ -173,9 +419,7 @@ def netlist(design, source):
     for name, (kind, role, nets) in DEVICES.items():
         device = design.devices[name]
         lines.append(f"* {name} {role}, {device.units} x {device.w:g}/{device.l:g} um")
-        size = f"w={_um(device.w)} l={_um(device.l)} ng={device.ng}"
-        for unit in range(1, device.units + 1):
-            lines.append(f"X{name.upper()}_{unit} {' '.join(nets)} {device.model} {size}")
+        _instances(lines, f"X{name.upper()}", device.units, nets, device)
     lines.append(f"* rz {design.rz_segments} x rppd {design.rz_w:g}/{design.rz_l:g} um in series")
     for segment in range(1, design.rz_segments + 1):
         low = "X1" if segment == 1 else f"RZ{segment - 1}"
@@ -184,6 +428,7 @@ def netlist(design, source):
     lines.append(f"* cc {design.cc_units} x cap_cmim {design.cc_side:g}/{design.cc_side:g} um")
     for unit in range(1, design.cc_units + 1):
         lines.append(f"XCC_{unit} CZ OUT cap_cmim w={_um(design.cc_side)} l={_um(design.cc_side)}")
+    lines += trim_lines(trim)
     lines.append(f".ends {CELL}")
     return "\n".join(lines) + "\n"
 

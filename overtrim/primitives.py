@@ -205,8 +205,18 @@ def fold(ratios, rows):
         take(slot, odd.pop(0))
         take(mirror(slot), odd.pop(0))
     if odd:
+        # a small device left alone would lose its centroid at a row end, so it
+        # shares a mirrored slot beside the centre with the largest device,
+        # whose odd unit left over then takes the row end
+        lone = odd.pop()
+        largest = max(range(len(ratios)), key=lambda k: (left[k], -k))
+        if largest != lone:
+            slot = next(slot for slot in slots if slot not in taken and slot != mirror(slot))
+            take(slot, lone)
+            take(mirror(slot), largest)
+            lone = largest
         slot = next(slot for slot in ends if slot not in taken and mirror(slot) not in taken)
-        take(slot, odd.pop())
+        take(slot, lone)
         take(mirror(slot), None)
 
     # fillers at the row ends, furthest rows first, in mirrored pairs

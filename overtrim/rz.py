@@ -143,8 +143,8 @@ def wiring(netlist, net):
 # First-cut model at tt
 # ---------------------------------------------------------------------------
 def device_c1(values):
-    """C1 as the first cut takes it: M6's Cgg and the M2 and M4 junction estimate."""
-    return values["m6"]["cgg"] + values["m2"]["cj"] + values["m4"]["cj"]
+    """C1 as the first cut takes it: the model's transistor capacitance on X1, trim DAC included."""
+    return sizing.node_capacitance(values, FIRST)
 
 
 @dataclass(frozen=True)
@@ -184,13 +184,14 @@ class Model:
 def model(design, work):
     """gm6, Cc, device C1, the rppd segment line and the record's Rz, all at tt."""
     typical = spice.CORNERS["tt"]
+    key = sizing.passive_key(typical)
     work = Path(work)
     longest = sizing.passives([typical], design.cc_side, design.rz_w, sizing.RZ_MAX_L,
                               work / "long")
-    drawn = sizing.passives([typical], design.cc_side, design.rz_w, design.rz_l, work / "drawn")
-    unit_c, r_long = longest[typical]
-    segment = segment_line(design.rz_l, sizing.RZ_MAX_L, drawn[typical][1], r_long)
-    values = sizing.bias(design, typical, sizing.VCM, sizing.VCM)
+    drawn = sizing.passive_probe(design, [("tt", typical)], work / "drawn")[key]
+    unit_c, r_long = longest[key]
+    segment = segment_line(design.rz_l, sizing.RZ_MAX_L, drawn[1], r_long)
+    values = sizing.bias(design, typical, sizing.VCM, sizing.VCM, drawn[2])
     record_rz = segment.resistance(design.rz_l) * design.rz_segments
     return Model(values["m6"]["gm"], unit_c * design.cc_units, device_c1(values), segment,
                  record_rz)
@@ -519,16 +520,22 @@ def meeting(readings):
 # ---------------------------------------------------------------------------
 # Loop gain of the extracted netlist
 # ---------------------------------------------------------------------------
-# The loop bench's follower with Tian's probe, its figures replaced by the
-# return ratio written out for the fit.
+# The loop bench's follower with Tian's probe at the benches' trim code, its
+# figures replaced by the return ratio written out for the fit.
 LOOP_DECK = """VDD    vdd 0 {vdd}
 IBIAS  ibias 0 10u
 VINP   inp 0 1.2
-XDUT   vdd 0 inp inn out ibias opamp
+VTRIM0 trim0 0 0
+VTRIM1 trim1 0 0
+VTRIM2 trim2 0 0
+VTRIM3 trim3 0 0
+VTRIM4 trim4 vdd 0
+XDUT   vdd 0 inp inn out ibias trim0 trim1 trim2 trim3 trim4 opamp
 CL     out 0 5p
 VPROBE inn out dc 0 ac 1
 IPROBE 0 inn dc 0 ac 0
 .nodeset v(out)=1.2 v(xdut.x1)=0.95 v(xdut.rz1)=0.95 v(xdut.cz)=0.95 v(xdut.da)=0.95
+.nodeset v(xdut.vp)=0.65 v(xdut.vn)=0.65 v(xdut.rd1)=0.65 v(xdut.rd2)=0.65 v(xdut.rd3)=0.65 v(xdut.rd4)=0.65 v(xdut.rd5)=0.65 v(xdut.rd6)=0.65 v(xdut.rd7)=0.65
 
 .control
 op
@@ -707,8 +714,8 @@ def main(argv=None):
         device_only = sizing.rz_formula(found.gm6, found.cc, found.c1)
         decision = decide(formula, design, found.segment, found.record_rz)
         lines = _wiring_lines(first) + _wiring_lines(plate) + [
-            f"{'C1 device':22s} {found.c1 / FEMTO:9.2f} fF  M6 Cgg and the M2, M4 junction "
-            "estimate, gm/ID tables at tt",
+            f"{'C1 device':22s} {found.c1 / FEMTO:9.2f} fF  transistors on X1 in the first cut's "
+            "model, trim DAC included, at tt",
             f"{'C1':22s} {c1 / FEMTO:9.2f} fF  device and X1 wiring",
             f"{'gm6':22s} {found.gm6 * 1e3:9.3f} mS",
             f"{'Cc':22s} {found.cc * 1e12:9.4f} pF  {design.cc_units} cap_cmim units at tt",

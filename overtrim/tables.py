@@ -34,12 +34,40 @@ VGS_STEP  = 0.025
 VGS       = tuple(round(VGS_START + k * VGS_STEP, 6)
                   for k in range(round((VGS_STOP - VGS_START) / VGS_STEP) + 1))
 
-OPERATING   = ("ids", "gm", "gds", "cgg", "vth", "vdss")
+# The intrinsic capacitances of the drain, gate and source rows make the
+# whole charge matrix, because its rows and columns each sum to zero. PSP's
+# intrinsic values leave out the overlaps, which come separately. The
+# overlaps hold the outer fringe, which the kit divides by the finger
+# count, so the fringe is kept too.
+CHARGES     = ("cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css")
+OVERLAPS    = ("cgsol", "cgdol")
+FRINGES     = ("lp_cfr", "lp_cfrd")
+OPERATING   = ("ids", "gm", "gds", "cgg", "vth", "vdss") + CHARGES + OVERLAPS + FRINGES
 COORDINATES = ("process", "temp", "l_um", "vds", "vgs")
-FIGURES     = ("id_w", "gm_id", "gm_gds", "ft_hz", "vth", "vdsat", "cgg_w")
+FIGURES     = (("id_w", "gm_id", "gm_gds", "ft_hz", "vth", "vdsat", "cgg_w")
+               + tuple(f"{name}_w" for name in CHARGES + OVERLAPS) + ("cfr_w", "cfrd_w"))
 COLUMNS     = COORDINATES + FIGURES
 LOOKUP      = ("vgs",) + FIGURES
 DIGITS      = 5
+
+# Junctions are swept apart from the channel: one reverse voltage sweep of
+# the drain per process and temperature, with the gate off.
+JUNCTION_PARTS       = ("cjdbot", "cjdsti", "cjdgat", "weff")
+JUNCTION_COORDINATES = ("process", "temp", "vr")
+JUNCTION_FIGURES     = ("bottom_f_um2", "sti_f_um", "gate_f_um")
+JUNCTION_COLUMNS     = JUNCTION_COORDINATES + JUNCTION_FIGURES
+JUNCTION_L_UM        = 1
+VR_START             = 0.0
+VR_STOP              = 3.6
+VR_STEP              = 0.1
+VR                   = tuple(round(VR_START + k * VR_STEP, 6)
+                             for k in range(round((VR_STOP - VR_START) / VR_STEP) + 1))
+
+# Diffusion sizes the kit's subcircuits set when AS, AD, PS and PD are left
+# out: the end and shared diffusion lengths and the least finger width.
+Z1_UM   = 0.34
+Z2_UM   = 0.38
+WMIN_UM = 0.15
 
 
 class TableError(ValueError):
@@ -112,7 +140,8 @@ def sweep_deck(device, process, temp):
     return spice.deck(title, "\n".join(circuit + [""] + control), corner)
 
 
-def _read_sweep(path):
+def _read_rows(path, columns):
+    """Rows of numbers of a sweep's output, each of the given column count."""
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
@@ -121,10 +150,14 @@ def _read_sweep(path):
             values = [float(field) for field in line.split()]
         except ValueError:
             raise TableError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != 1 + len(OPERATING):
-            raise TableError(f"{path}:{number}: {len(values)} columns, expected {1 + len(OPERATING)}")
+        if len(values) != columns:
+            raise TableError(f"{path}:{number}: {len(values)} columns, expected {columns}")
         rows.append(values)
-    data = np.array(rows)
+    return rows, np.array(rows)
+
+
+def _read_sweep(path):
+    rows, data = _read_rows(path, 1 + len(OPERATING))
     if len(rows) != len(VGS) or not np.allclose(data[:, 0], VGS, rtol=0, atol=1e-9):
         raise TableError(f"{path}: the VGS column is not the sweep {VGS_START:g}..{VGS_STOP:g} "
                          f"step {VGS_STEP:g} V")
@@ -132,9 +165,12 @@ def _read_sweep(path):
     ids = np.abs(operating["ids"])
     if not np.all(np.diff(ids) > 0):
         raise TableError(f"{path}: |ID| does not rise along the VGS sweep")
-    if not (np.all(operating["gm"] > 0) and np.all(operating["cgg"] > 0)
-            and np.all(operating["gds"] > 0)):
-        raise TableError(f"{path}: gm, gds or cgg is not positive on every row")
+    for name in ("gm", "gds", "cgg") + OVERLAPS:
+        if not np.all(operating[name] > 0):
+            raise TableError(f"{path}: {name} is not positive on every row")
+    for name in FRINGES:
+        if not np.all(operating[name] >= 0):
+            raise TableError(f"{path}: {name} is negative")
     return ids, operating
 
 
@@ -147,13 +183,91 @@ def _figures(ids, operating):
         "vth":    np.abs(operating["vth"]),
         "vdsat":  np.abs(operating["vdss"]),
         "cgg_w":  operating["cgg"] * 1e15 / W_UM,
+        **{f"{name}_w": operating[name] * 1e15 / W_UM for name in CHARGES + OVERLAPS},
+        "cfr_w":  operating["lp_cfr"] * 1e15 * NG / W_UM,
+        "cfrd_w": operating["lp_cfrd"] * 1e15 * NG / W_UM,
+    }
+
+
+# ---------------------------------------------------------------------------
+# Junction sweeps
+# ---------------------------------------------------------------------------
+JUNCTION_SWEEP = "junction.txt"
+
+
+def junction_deck(device, process, temp):
+    """One deck sweeping the drain junction's reverse voltage of one device."""
+    _check_device(device)
+    if device == "sg13_hv_nmos":
+        circuit = [f"VD d 0 dc {VR_START:g}",
+                   f"XM1 d 0 0 0 {device} w={W_UM:g}u l={JUNCTION_L_UM:g}u ng={NG}"]
+    else:
+        # source, gate and bulk sit at the top rail, so VD is the reverse voltage
+        circuit = [f"VT top 0 dc {VR_STOP:g}",
+                   f"VD top d dc {VR_START:g}",
+                   f"XM1 d top top top {device} w={W_UM:g}u l={JUNCTION_L_UM:g}u ng={NG}"]
+    vectors = " ".join(f"@n.xm1.n{device}[{name}]" for name in JUNCTION_PARTS)
+    control = [".control", "set wr_singlescale", f"save {vectors}",
+               f"dc VD {VR_START:g} {VR_STOP:g} {VR_STEP:g}",
+               f"wrdata {JUNCTION_SWEEP} {vectors}", ".endc"]
+    corner = spice.CORNERS["tt"].at(name=f"{process}_{temp}", process=process, temp=temp,
+                                    res="typ", cap="typ")
+    title = f"{device} junction sweep, mos_{process}, {temp} C"
+    return spice.deck(title, "\n".join(circuit + [""] + control), corner)
+
+
+def diffusion(w_um, ng):
+    """Drain and source diffusion (ad, pd, as, ps in um2 and um) as the kit's subcircuit sets them."""
+    if not (w_um > 0 and ng >= 1 and int(ng) == ng):
+        raise TableError(f"w {w_um!r} um and ng {ng!r} are not a device's size")
+    finger = max(w_um / ng, WMIN_UM)
+    if ng % 2:
+        area = finger * (Z1_UM + (ng - 1) / 2 * Z2_UM)
+        perimeter = 2 * (finger * ((ng - 1) / 2 + 1) + Z1_UM + (ng - 1) / 2 * Z2_UM)
+        return area, perimeter, area, perimeter
+    inner = max(ng - 2, 0) / 2
+    return (finger * Z2_UM / 2 * ng, (finger + Z2_UM) * ng,
+            finger * (2 * Z1_UM + inner * Z2_UM),
+            2 * (finger * (2 + inner) + 2 * Z1_UM + inner * Z2_UM))
+
+
+def _read_junction(path):
+    rows, data = _read_rows(path, 1 + len(JUNCTION_PARTS))
+    if len(rows) != len(VR) or not np.allclose(data[:, 0], VR, rtol=0, atol=1e-9):
+        raise TableError(f"{path}: the reverse voltage column is not the sweep "
+                         f"{VR_START:g}..{VR_STOP:g} step {VR_STEP:g} V")
+    parts = dict(zip(JUNCTION_PARTS, data[:, 1:].T))
+    for name in JUNCTION_PARTS:
+        if not np.all(parts[name] > 0):
+            raise TableError(f"{path}: {name} is not positive on every row")
+    if not np.all(np.diff(parts["cjdbot"]) < 0):
+        raise TableError(f"{path}: the bottom junction does not fall along the reverse voltage sweep")
+    if np.ptp(parts["weff"]) > 0:
+        raise TableError(f"{path}: weff changes along the sweep")
+    return parts
+
+
+def _width_loss(parts):
+    """Drawn less effective finger width (um), from the sweep's weff."""
+    return W_UM / NG - parts["weff"][0] * 1e6
+
+
+def _junction_figures(parts):
+    """Capacitance per bottom area, per STI edge and per gate edge (fF/um2, fF/um)."""
+    area, perimeter, _, _ = diffusion(W_UM, NG)
+    gate = (W_UM / NG - _width_loss(parts)) * NG
+    return {
+        "bottom_f_um2": parts["cjdbot"] * 1e15 / area,
+        "sti_f_um":     parts["cjdsti"] * 1e15 / (perimeter - gate),
+        "gate_f_um":    parts["cjdgat"] * 1e15 / gate,
     }
 
 
 # ---------------------------------------------------------------------------
 # Table files
 # ---------------------------------------------------------------------------
-SETTINGS = ("kit", "device", "w_um", "ng")
+SETTINGS          = ("kit", "device", "w_um", "ng")
+JUNCTION_SETTINGS = ("kit", "device", "dw_um")
 
 
 def _header(device):
@@ -161,12 +275,29 @@ def _header(device):
         f"# {device} gm/ID table, generated by python3 -m overtrim.tables (make tables)",
         "# from the kit's ngspice models, one dc sweep of VGS per process, temperature, L and VDS",
         "# VGS, VDS, ID, VTH and VDSAT are magnitudes, so both polarities read alike",
-        "# units temp C, l_um um, vds vgs vth vdsat V, id_w uA/um, gm_id 1/V, ft_hz Hz, cgg_w fF/um",
+        "# units temp C, l_um um, vds vgs vth vdsat V, id_w uA/um, gm_id 1/V, ft_hz Hz, *_w fF/um",
+        "# cxy is -dQx/dVy and cxx is dQx/dVx of the intrinsic charges, cgsol and cgdol the overlaps",
+        "# with the outer fringe cfr and cfrd, which falls as 1/NG on a device of NG fingers",
         f"# kit {KIT}",
         f"# device {device}",
         f"# w_um {W_UM:g}",
         f"# ng {NG}",
         "\t".join(COLUMNS),
+    ]
+
+
+def _junction_header(device, width_loss):
+    return [
+        f"# {device} junction table, generated by python3 -m overtrim.tables (make tables)",
+        "# from the kit's ngspice models, one dc sweep of the drain's reverse voltage per process",
+        "# and temperature, gate off",
+        "# a diffusion of area A and perimeter P on a device of W and NG fingers holds",
+        "# A bottom + (P - LG) sti + LG gate, with LG = W - NG dw",
+        "# units temp C, vr V, bottom_f_um2 fF/um2, sti_f_um gate_f_um fF/um, dw_um um",
+        f"# kit {KIT}",
+        f"# device {device}",
+        f"# dw_um {_number(width_loss)}",
+        "\t".join(JUNCTION_COLUMNS),
     ]
 
 
@@ -179,6 +310,14 @@ def _rows(device, process, temp, result):
                 fields = [process, f"{temp:g}", f"{length:g}", f"{vds:g}", _number(vgs)]
                 fields += [_number(figures[name][point]) for name in FIGURES]
                 yield "\t".join(fields)
+
+
+def _junction_rows(process, temp, parts):
+    figures = _junction_figures(parts)
+    for point, vr in enumerate(VR):
+        fields = [process, f"{temp:g}", _number(vr)]
+        fields += [_number(figures[name][point]) for name in JUNCTION_FIGURES]
+        yield "\t".join(fields)
 
 
 # Python 3.11's gzip.compress writes OS byte 3 and 3.13's writes 255. The
@@ -195,15 +334,31 @@ def gzip_bytes(text):
     return GZIP_HEADER + body + trailer
 
 
+def junction_name(device):
+    return f"{device}_junction.tsv.gz"
+
+
+def _write(lines, target):
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_bytes(gzip_bytes(("\n".join(lines) + "\n").encode("ascii")))
+    return target
+
+
 def build(out="tables", work="build/tables", kit=KIT):
-    """Run the 18 sweep decks and write one gzip'd table per device."""
+    """Run the 36 sweep decks and write a gm/ID and a junction table per device."""
     _check_kit(kit)
     spice.kit_folder(kit)
     runs = [(device, process, temp)
             for device in LENGTHS for process in PROCESSES for temp in TEMPS]
     jobs = [(sweep_deck(device, process, temp), Path(work) / f"{device}_{process}_t{temp}")
             for device, process, temp in runs]
-    results = dict(zip(runs, spice.run_many(jobs)))
+    jobs += [(junction_deck(device, process, temp),
+              Path(work) / f"{device}_{process}_t{temp}_junction")
+             for device, process, temp in runs]
+    done = spice.run_many(jobs)
+    results = dict(zip(runs, done[:len(runs)]))
+    junctions = {run: _read_junction(result.table(JUNCTION_SWEEP))
+                 for run, result in zip(runs, done[len(runs):])}
 
     written = []
     for device in LENGTHS:
@@ -211,11 +366,19 @@ def build(out="tables", work="build/tables", kit=KIT):
         for process in PROCESSES:
             for temp in TEMPS:
                 lines += _rows(device, process, temp, results[device, process, temp])
-        data = gzip_bytes(("\n".join(lines) + "\n").encode("ascii"))
-        target = Path(out) / f"{device}.tsv.gz"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_bytes(data)
-        written.append(target)
+        written.append(_write(lines, Path(out) / f"{device}.tsv.gz"))
+
+        # The width loss must be one number for the whole file.
+        losses = {_number(_width_loss(junctions[device, process, temp]))
+                  for process in PROCESSES for temp in TEMPS}
+        if len(losses) != 1:
+            raise TableError(f"{device}: the effective width differs between corners "
+                             f"({', '.join(sorted(losses))} um)")
+        lines = _junction_header(device, float(losses.pop()))
+        for process in PROCESSES:
+            for temp in TEMPS:
+                lines += _junction_rows(process, temp, junctions[device, process, temp])
+        written.append(_write(lines, Path(out) / junction_name(device)))
     return written
 
 
@@ -228,8 +391,12 @@ def _same(found, wanted):
         return False
 
 
-def _settings(path, device, settings, header_line):
-    for name in SETTINGS:
+# Least value of each numeric setting: the width loss may be zero.
+SETTING_LEAST = {"w_um": 0, "ng": 0, "dw_um": None}
+
+
+def _settings(path, device, settings, header_line, names=SETTINGS):
+    for name in names:
         if name not in settings:
             raise TableError(f"{path}:{header_line}: no '# {name}' line before the header")
     wanted = {"kit": KIT, "device": device}
@@ -237,29 +404,34 @@ def _settings(path, device, settings, header_line):
         line, found = settings[name]
         if found != value:
             raise TableError(f"{path}:{line}: {name} '{found}', expected '{value}'")
-    for name in ("w_um", "ng"):
+    for name in names[2:]:
         line, found = settings[name]
         try:
             number = float(found)
         except ValueError:
             number = math.nan
-        if not number > 0:
+        least = SETTING_LEAST[name]
+        if least is None:
+            if not number >= 0:
+                raise TableError(f"{path}:{line}: {name} '{found}' is not a number of zero or more")
+        elif not number > least:
             raise TableError(f"{path}:{line}: {name} '{found}' is not a positive number")
 
 
-def _row(path, number, line, wanted):
+def _row(path, number, line, wanted, coordinates=COORDINATES, figures=FIGURES):
     fields = line.split("\t")
-    if len(fields) != len(COLUMNS):
-        raise TableError(f"{path}:{number}: {len(fields)} columns, expected {len(COLUMNS)}")
+    columns = len(coordinates) + len(figures)
+    if len(fields) != columns:
+        raise TableError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
     if wanted is None:
         raise TableError(f"{path}:{number}: a row past the end of the grid")
     if not all(_same(found, value) for found, value in zip(fields, wanted)):
         point = " ".join(f"{name} {value:g}" if not isinstance(value, str) else f"{name} {value}"
-                         for name, value in zip(COORDINATES, wanted))
+                         for name, value in zip(coordinates, wanted))
         raise TableError(f"{path}:{number}: expected the row of {point}, "
-                         f"found {' '.join(fields[:len(COORDINATES)])}")
+                         f"found {' '.join(fields[:len(coordinates)])}")
     values = []
-    for name, field in zip(FIGURES, fields[len(COORDINATES):]):
+    for name, field in zip(figures, fields[len(coordinates):]):
         try:
             value = float(field)
         except ValueError:
@@ -270,11 +442,13 @@ def _row(path, number, line, wanted):
     return values
 
 
-def _parse(device, path):
+def _read_file(device, path, axes, coordinates, figures, names):
+    """Settings and rows of one table file, each row checked against the grid."""
     if not path.is_file():
         raise TableError(f"{path}: no table file (make tables writes it)")
-    grid = itertools.product(PROCESSES, TEMPS, LENGTHS[device], VDS, VGS)
-    total = len(PROCESSES) * len(TEMPS) * len(LENGTHS[device]) * len(VDS) * len(VGS)
+    columns = list(coordinates + figures)
+    grid = itertools.product(*axes)
+    total = math.prod(len(axis) for axis in axes)
     settings = {}
     header_line = None
     rows = []
@@ -285,17 +459,17 @@ def _parse(device, path):
                 line = line.rstrip("\n")
                 if header_line is None and line.startswith("#"):
                     words = line[1:].split()
-                    if len(words) == 2 and words[0] in SETTINGS:
+                    if len(words) == 2 and words[0] in names:
                         settings[words[0]] = (number, words[1])
                     continue
                 if header_line is None:
-                    if line.split("\t") != list(COLUMNS):
+                    if line.split("\t") != columns:
                         raise TableError(f"{path}:{number}: header '{line}', "
-                                         f"expected '{' '.join(COLUMNS)}' tab-separated")
+                                         f"expected '{' '.join(columns)}' tab-separated")
                     header_line = number
-                    _settings(path, device, settings, number)
+                    _settings(path, device, settings, number, names)
                     continue
-                rows.append(_row(path, number, line, next(grid, None)))
+                rows.append(_row(path, number, line, next(grid, None), coordinates, figures))
     except (OSError, EOFError, UnicodeDecodeError) as error:
         raise TableError(f"{path}: unreadable after line {number} ({error})") from None
     if header_line is None:
@@ -303,9 +477,22 @@ def _parse(device, path):
     if len(rows) != total:
         raise TableError(f"{path}:{number}: the file ends after {len(rows)} rows, "
                          f"expected {total}")
-    shape = (len(PROCESSES), len(TEMPS), len(LENGTHS[device]), len(VDS), len(VGS), len(FIGURES))
+    shape = tuple(len(axis) for axis in axes) + (len(figures),)
     settings = {name: value for name, (_, value) in settings.items()}
-    return Table(device, path, settings, np.array(rows).reshape(shape))
+    return settings, np.array(rows).reshape(shape)
+
+
+def _parse(device, path):
+    axes = (PROCESSES, TEMPS, LENGTHS[device], VDS, VGS)
+    settings, data = _read_file(device, path, axes, COORDINATES, FIGURES, SETTINGS)
+    return Table(device, path, settings, data)
+
+
+def _parse_junction(device, path):
+    axes = (PROCESSES, TEMPS, VR)
+    settings, data = _read_file(device, path, axes, JUNCTION_COORDINATES, JUNCTION_FIGURES,
+                                JUNCTION_SETTINGS)
+    return JunctionTable(device, path, float(settings["dw_um"]), data)
 
 
 @functools.lru_cache(maxsize=None)
@@ -313,11 +500,23 @@ def _cached(device, path):
     return _parse(device, Path(path))
 
 
+@functools.lru_cache(maxsize=None)
+def _cached_junction(device, path):
+    return _parse_junction(device, Path(path))
+
+
 def load(device, folder="tables", kit=KIT):
     """The table of one device, read once per device and folder."""
     _check_device(device)
     _check_kit(kit)
     return _cached(device, str(Path(folder).resolve() / f"{device}.tsv.gz"))
+
+
+def load_junction(device, folder="tables", kit=KIT):
+    """The junction table of one device, read once per device and folder."""
+    _check_device(device)
+    _check_kit(kit)
+    return _cached_junction(device, str(Path(folder).resolve() / junction_name(device)))
 
 
 # ---------------------------------------------------------------------------
@@ -432,6 +631,40 @@ class Table:
                 point = self._on_gm_id(index, gm_id)
             total += t_weight * l_weight * v_weight * np.array(point)
         return dict(zip(LOOKUP, (float(value) for value in total)))
+
+
+class JunctionTable:
+    def __init__(self, device, path, width_loss, data):
+        self.device     = device
+        self.path       = path
+        self.width_loss = width_loss
+        self.data       = data
+        self.data.flags.writeable = False
+
+    def at(self, process, temp, vr):
+        """Capacitance per bottom area, STI edge and gate edge at one reverse voltage."""
+        if process not in PROCESSES:
+            raise TableError(f"process '{process}' is not swept, only {', '.join(PROCESSES)}")
+        process_index = PROCESSES.index(process)
+        total = np.zeros(len(JUNCTION_FIGURES))
+        for (t, t_weight), (v, v_weight) in itertools.product(
+                _bracket("temp", TEMPS, temp, "C"), _bracket("vr", VR, vr, "V")):
+            total += t_weight * v_weight * self.data[process_index, t, v]
+        return dict(zip(JUNCTION_FIGURES, (float(value) for value in total)))
+
+    def capacitance(self, process, temp, vr, w_um, ng, terminal):
+        """Junction capacitance (F) of one device's drain or source."""
+        drain_area, drain_perimeter, source_area, source_perimeter = diffusion(w_um, ng)
+        if terminal == "drain":
+            area, perimeter = drain_area, drain_perimeter
+        elif terminal == "source":
+            area, perimeter = source_area, source_perimeter
+        else:
+            raise TableError(f"terminal '{terminal}' is neither drain nor source")
+        unit = self.at(process, temp, vr)
+        gate = w_um - ng * self.width_loss
+        return 1e-15 * (area * unit["bottom_f_um2"] + (perimeter - gate) * unit["sti_f_um"]
+                        + gate * unit["gate_f_um"])
 
 
 # ---------------------------------------------------------------------------

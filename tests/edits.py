@@ -1,8 +1,9 @@
 # ============================================================================
-# edits.py    small layout and netlist edits for the own checks' tests
+# edits.py    small layout, netlist and record edits shared by the tests
 # ============================================================================
 
 import re
+from pathlib import Path
 
 import klayout.db as db
 
@@ -45,3 +46,51 @@ def without(text, name):
 
 def adding(text, line, cell):
     return text.replace(f".ends {cell}", f"{line}\n.ends {cell}")
+
+
+# ---------------------------------------------------------------------------
+# Op-amp netlist and record
+# ---------------------------------------------------------------------------
+def block_nets(path, cell, ports):
+    """Ports and inner nets of the subcircuit cell, read from its element lines.
+
+    The ports must be the ones given; every element of the subcircuit must
+    be an instance with at least two nets.
+    """
+    lines, inside, found, nets = [], False, None, set()
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            inside, found = True, words[2:]
+        elif words[0].lower() == ".ends" and inside:
+            break
+        elif inside:
+            nodes = [word for word in words[1:] if "=" not in word]
+            assert words[0][0].upper() == "X" and len(nodes) >= 3, f"{path}: {line}"
+            nets.update(nodes[:-1])
+    else:
+        raise AssertionError(f"{path}: no subcircuit {cell} ending in .ends")
+    assert found == list(ports), found
+    return found, sorted(nets - set(found))
+
+
+def edited_record(record, folder, old, new, count=1):
+    """A copy of the record in folder with old replaced by new."""
+    text = Path(record).read_text()
+    assert old in text, old
+    path = Path(folder) / Path(record).name
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def record_table(record, header):
+    """The text of the record's table under the line [header]."""
+    text = Path(record).read_text()
+    start = text.index(f"[{header}]\n")
+    end = text.find("\n\n", start)
+    return text[start:] if end < 0 else text[start:end]

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import time
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -16,16 +17,25 @@ ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "signoff/primitives.toml"
 CELLS   = ["pair_p", "mirror_n", "mirror_p", "cc_array", "rz_array"]
 SAMPLES = ["tt_sample_1", "tt_sample_2"]
+RECORD  = tomllib.loads((ROOT / "designs" / "primitives.toml").read_text())
 
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
-# drawn ratio of each output, reference current in uA, output current names
+# drawn ratio of each output, reference current in uA, output current names;
+# the bias mirror's ratios are the record's, M5 and M7 to M8
 
 BENCHES = {
-    "mirror":      ((5, 53), 10.0, ["i_out1_ua", "i_out2_ua"]),
+    "mirror":      (tuple(RECORD["mirror_p"]["ratios"][1:]), 10.0, ["i_out1_ua", "i_out2_ua"]),
     "mirror_load": ((1,),    25.0, ["i_out_ua"]),
 }
+
+
+def test_mirror_bench_counts_are_the_records():
+    text = (ROOT / "benches" / "mirror.sp").read_text()
+    drawn = [int(value) for value in re.findall(r"^let drawn\d = (\d+)$", text, re.MULTILINE)]
+    assert drawn == list(BENCHES["mirror"][0]), drawn
+
 
 TOLERANCE_PCT = 1e-6
 FLOOR_PCT     = 0.05
@@ -129,8 +139,9 @@ ID2 VDD D2 {two}
 
 def stand_in_run(tmp_path, first_pct, second_pct):
     deck = (ROOT / "benches" / "mirror.sp").read_text().replace("{vdd}", "3.3")
-    cell = STAND_IN.replace("{one}", f"{5 * 10e-6 * (1 + first_pct / 100):.9g}")
-    cell = cell.replace("{two}", f"{53 * 10e-6 * (1 + second_pct / 100):.9g}")
+    one, two = BENCHES["mirror"][0]
+    cell = STAND_IN.replace("{one}", f"{one * 10e-6 * (1 + first_pct / 100):.9g}")
+    cell = cell.replace("{two}", f"{two * 10e-6 * (1 + second_pct / 100):.9g}")
     deck = deck.replace("\n.end\n", cell + "\n.end\n")
     result = spice.run(deck, tmp_path / "stand_in")
     return printed(result.log.read_text(), ["ratio_error_pct", "ratio_pct"])
@@ -149,12 +160,13 @@ def test_mirror_prints_every_output_and_the_worst_ratio(tmp_path, first, second,
 # ---------------------------------------------------------------------------
 # cap_cmim is 1.5 fF/um2 at tt (cornerCAP), so a half of cc_array holds
 # 8 x 64 um2 x 1.5 fF/um2 = 0.768 pF before fringe and wiring. An rppd
-# segment of 1/3.04 um is 260 Ohm/sq x 3.04/1.006 + 2 x 35 Ohm = 855.7 Ohm
-# (cornerRES sheet, 6 nm of width growth and the 35 Ohm um end term of the
-# model). A factor of 2 or a ratio taken upside down shows against both.
+# segment of 1/l um is 260 Ohm/sq x l/1.006 + 2 x 35 Ohm, 943.6 Ohm at the
+# record's l of 3.38 um (cornerRES sheet, 6 nm of width growth and the
+# 35 Ohm um end term of the model). A factor of 2 or a ratio taken upside
+# down shows against both.
 
 HALF_PF       = 8 * 64 * 1.5e-3
-SEGMENT_OHM   = 260 * 3.04 / 1.006 + 2 * 35
+SEGMENT_OHM   = 260 * RECORD["rz_array"]["l"] / 1.006 + 2 * 35
 PASSIVE_SPAN  = 0.05
 RATIO_DIGITS  = 1e-6
 

@@ -26,7 +26,22 @@ ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "checks_opamp"
 SMALL   = CASES / "opamp.toml"
 RECORD  = ROOT / "designs" / "opamp.toml"
-NETLIST = (CASES / "opamp.spice").read_text()
+
+
+def with_drive(text, record=SMALL):
+    """The cut-down extraction with the trim DAC's drive resistor of the record added,
+    written as signoff extract writes an rppd: segments VP to VN and a dummy each side."""
+    trim = opamp.load(record).trim
+    size = f"l={trim.rd_l:g}u w={trim.rd_w:g}u b=0 postsim=1"
+    nets = ["vp__label9xt0"] + [f"rd{k}" for k in range(1, trim.rd_segments)] + ["vn__label9xt1"]
+    lines = [f"X{500 + k} {nets[k]} {nets[k + 1]} VSS rppd {size}"
+             for k in range(trim.rd_segments)]
+    lines += [f"X{600 + k} VSS VSS VSS rppd {size}" for k in range(2)]
+    return text.replace(".ends opamp", "\n".join(lines) + "\n.ends opamp")
+
+
+NETLIST = with_drive((CASES / "opamp.spice").read_text())
+DRIVE   = opamp.load(SMALL).trim.rd_segments + 2
 FAULT   = ROOT / "tests" / "faults" / "opamp_guard_ring_removed.patch"
 SEED    = 2024
 
@@ -506,14 +521,14 @@ def netlist(tmp_path, text, cell="opamp"):
     return path
 
 
-def report(tmp_path, text, record_path=RECORD):
+def report(tmp_path, text, record_path=SMALL):
     return resistors.check(checks.load(record_path), netlist(tmp_path, text))
 
 
 def test_extracted_opamp_passes(tmp_path):
-    result = run("resistors", RECORD, netlist(tmp_path, NETLIST))
+    result = run("resistors", SMALL, netlist(tmp_path, NETLIST))
     assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout == "pass opamp: 4 resistors match the record\n"
+    assert result.stdout == f"pass opamp: {4 + DRIVE} resistors match the record\n"
 
 
 def test_pieces_of_a_net_are_one_net(tmp_path):
@@ -567,7 +582,7 @@ def test_missing_and_extra_fail(tmp_path, case):
     text, messages = MISPLACED[case]
     checked = report(tmp_path, text)
     assert checked.failures == messages
-    result = run("resistors", RECORD, netlist(tmp_path, text))
+    result = run("resistors", SMALL, netlist(tmp_path, text))
     assert result.returncode == 1
     assert result.stdout.startswith("fail opamp: rppd")
 
@@ -597,8 +612,8 @@ GARBLED = {
 def test_garbled_netlist_exits_2(tmp_path, case):
     path = netlist(tmp_path, GARBLED[case])
     with pytest.raises(NetlistError):
-        resistors.check(checks.load(RECORD), path)
-    result = run("resistors", RECORD, path)
+        resistors.check(checks.load(SMALL), path)
+    result = run("resistors", SMALL, path)
     assert result.returncode == 2
     assert result.stdout == ""
     assert result.stderr.startswith("error opamp: rppd check can't run")
@@ -607,16 +622,19 @@ def test_garbled_netlist_exits_2(tmp_path, case):
 def test_missing_netlist_and_other_cell_exit_2(tmp_path):
     other = netlist(tmp_path, NETLIST.replace("opamp", "rz_array"), cell="rz_array")
     with pytest.raises(RecordError, match="describes cell opamp alone"):
-        resistors.check(checks.load(RECORD), other)
+        resistors.check(checks.load(SMALL), other)
     for path in (tmp_path / "absent" / "opamp.spice", other):
-        result = run("resistors", RECORD, path)
+        result = run("resistors", SMALL, path)
         assert result.returncode == 2
         assert result.stderr.startswith(f"error {path.stem}: rppd check can't run")
 
 
 def test_segments_follow_the_netlist(tmp_path):
     # The record's netlist names the ends X1, RZ1 .. and CZ, and the plan adds the dummies.
-    plan = resistors.opamp_plan(opamp.load(RECORD))
+    plan, drive = resistors.opamp_plans(opamp.load(SMALL))
     assert plan.cell == "opamp"
     assert sorted(resistors.expected(plan).items()) == [
         (("CZ", "RZ1"), 1), (("RZ1", "X1"), 1), (("VSS", "VSS"), 2)]
+    joins = resistors.expected(drive)
+    assert joins[("VSS", "VSS")] == 2
+    assert sum(joins.values()) == DRIVE

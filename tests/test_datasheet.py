@@ -2,6 +2,7 @@
 # test_datasheet.py    op-amp datasheet generator
 # ============================================================================
 
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -167,8 +168,8 @@ def test_committed_datasheet_says_it_is_generated():
 
 def test_pins_follow_the_cell(monkeypatch):
     assert [line[0] for line in datasheet._pins()] == datasheet.opamp.PORTS
-    monkeypatch.setattr(datasheet.opamp, "PORTS", datasheet.opamp.PORTS + ["TRIM0"])
-    with pytest.raises(DatasheetError, match="TRIM0"):
+    monkeypatch.setattr(datasheet.opamp, "PORTS", datasheet.opamp.PORTS + ["NOPIN"])
+    with pytest.raises(DatasheetError, match="NOPIN"):
         datasheet._pins()
 
 
@@ -201,7 +202,7 @@ AFTER  = ["dc_gain,tt,88.9", "dc_gain,ss,80.2", "supply_current,tt,0.62", "suppl
 def measured(before, after, before_command=SCHEMATIC, after_command=EXTRACTED):
     runs = {"schematic": (run(before), datasheet.samples_run(before_command)),
             "layout":    (run(after), datasheet.samples_run(after_command))}
-    found, _, _ = datasheet.measure(SMALL, CORNERS, BENCHES, runs)
+    found, *_ = datasheet.measure(SMALL, CORNERS, BENCHES, runs)
     return {row["name"]: entries for row, entries in found}
 
 
@@ -412,3 +413,229 @@ def test_main_fails_on_a_gds_without_one_top_cell(tmp_path, capsys, cells, messa
     words[words.index("--layout") + 1] = str(gds(tmp_path / "other.gds", cells))
     assert datasheet.main(words) == 1
     assert message in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Offset trim
+# ---------------------------------------------------------------------------
+# The trim case has three samples at tt and ss. Each row's least and
+# greatest lie at its first and last sample, so the case read backwards
+# has them in the other order. The magnitudes sit on the bin edges 50 and
+# 300 uV and just past the limit.
+
+TRIM_CONFIG  = CASES / "trim.toml"
+TRIM_VALUES  = CASES / "trim.csv"
+TRIM_COMMAND = "signoff sim trim.toml loop trim --schematic --out build/datasheet"
+
+
+def trim_values(tmp_path, change=None, netlist="schematic"):
+    """The trim case's values, its lines changed first where change is given."""
+    lines = TRIM_VALUES.read_text().splitlines()[1:]
+    if change:
+        lines = change(lines)
+    if netlist != "schematic":
+        lines = [line.replace(",schematic", f",{netlist}") for line in lines]
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    return datasheet.read_values(values_file(tmp_path, lines), netlist)
+
+
+def trim_figures(values, rows=None, corners=None):
+    spec_rows, spec_corners, benches = datasheet.specification(TRIM_CONFIG)
+    rows, corners = rows or spec_rows, corners or spec_corners
+    _, _, _, trims = datasheet.measure(rows, corners, benches, {"schematic": (values, True)})
+    return datasheet.trim_figures(rows, corners, trims)
+
+
+def replaced(old, new):
+    def change(lines):
+        assert lines.count(old) == 1, old
+        return [new if line == old else line for line in lines]
+    return change
+
+
+def cells(text, label, section):
+    """Cells of the line that starts with label, within the section of that title."""
+    start = text.index(f"\n{section}\n")
+    for line in text[start:].splitlines():
+        found = re.split(r"\s{2,}", line.strip())
+        if found[0] == label:
+            return found
+    raise AssertionError(f"{label} in {section}")
+
+
+def test_trim_figures_of_the_case(tmp_path):
+    found = trim_figures(trim_values(tmp_path))
+    assert found["netlist"] == "schematic" and found["corners"] == ["tt", "ss"]
+    assert found["limit"] == 300 and found["edges"] == [50, 100, 150, 200, 250, 300]
+    assert found["range"] == {
+        "tt": {"low": (-3900, -3100), "high": (3000, 3800), "step": (221, 224), "inside": 3, "count": 3},
+        "ss": {"low": (-4200, 150), "high": (3500, 4100), "step": (243, 247.5), "inside": 2, "count": 3}}
+    assert found["monotonic"] == {"tt": {"above": 2, "count": 3, "spread": (-0.2, 1.04)}}
+    assert found["raw"] == {"tt": (1080.0, 3)}
+    assert found["histogram"] == {"trimmed": {"tt": [2, 0, 1, 0, 0, 0, 0], "ss": [0, 1, 0, 0, 0, 1, 1]},
+                                  "ends":    {"tt": [1, 0, 0, 1, 0, 0, 1], "ss": [0, 1, 0, 0, 0, 1, 1]}}
+    assert found["greatest"] == {"trimmed": {"tt": 120, "ss": 300.5}, "ends": {"tt": 310, "ss": 310}}
+    assert found["yield"]["within"] == {"tt": 1.0, "ss": pytest.approx(2 / 3)}
+    assert found["yield"]["within_ends"] == {"tt": pytest.approx(2 / 3), "ss": pytest.approx(1 / 3)}
+
+
+def test_trim_figures_in_either_order(tmp_path):
+    forward = trim_figures(trim_values(tmp_path / "forward"))
+    backward = trim_figures(trim_values(tmp_path / "backward", lambda lines: lines[::-1]))
+    assert backward == forward
+
+
+@pytest.mark.parametrize("limit, expected", [(300, [50, 100, 150, 200, 250, 300]),
+                                             (320, [50, 100, 150, 200, 250, 300, 320]),
+                                             (30,  [30])])
+def test_bins_end_at_the_limit(limit, expected):
+    assert datasheet.bins(limit) == expected
+
+
+def test_histogram_holds_each_upper_edge():
+    row = {"name": "trimmed_offset_value"}
+    values = [0.0, 50.0, 50.001, 299.999, 300.0, 300.001]
+    assert datasheet.histogram(row, values, datasheet.bins(300)) == [2, 1, 0, 0, 0, 2, 1]
+    with pytest.raises(DatasheetError, match="below zero"):
+        datasheet.histogram(row, [-0.001], datasheet.bins(300))
+
+
+def test_trim_section_of_the_case(tmp_path):
+    out = tmp_path / "opamp.rst"
+    assert datasheet.main([str(TRIM_CONFIG), str(TRIM_VALUES), "--command", TRIM_COMMAND,
+                           "--out", str(out), "--date", "2026-12-25"]) == 0
+    text = out.read_text()
+    flat = " ".join(text.split())
+    assert "Mismatch rows take 40 samples at tt, and the trim rows at tt and ss." in flat
+    assert "The rows of the trim bench are given in section 5 from the pre-layout run." in flat
+    assert "from the pre-layout run, on the schematic, because the layout is not extracted yet" in flat
+    assert not any(line.startswith("trimmed_offset ") for line in text[:text.index("5. Offset")].splitlines())
+
+    assert cells(text, "offset at code 0", "5.1 Range and step") == ["offset at code 0", "uV",
+                                                                     "-3900 to -3100", "-4200 to 150"]
+    assert cells(text, "mean step", "5.1 Range and step")[2:] == ["221 to 224", "243 to 247.5"]
+    assert cells(text, "zero within range", "5.1 Range and step")[1:] == ["3 of 3", "2 of 3"]
+    assert cells(text, "tt", "5.2 Monotonicity") == ["tt", "2 of 3", "-0.2", "1.04"]
+    assert "The step is zero or below in 1 of 3 samples, where the DAC is not monotonic." in flat
+
+    assert "standard deviation of 1080 uV over 3 samples at tt." in flat
+    assert cells(text, "0 to 50", "5.3 Offset after trim") == ["0 to 50", "2", "0"]
+    assert cells(text, "250 to 300", "5.3 Offset after trim") == ["250 to 300", "0", "1"]
+    assert cells(text, "above 300", "5.3 Offset after trim") == ["above 300", "0", "1"]
+    assert cells(text, "greatest", "5.3 Offset after trim") == ["greatest", "120", "300.5"]
+    assert "Row trimmed_offset_value allows 300 uV in every sample and is not met (stretch) in 1 of 6 samples." in flat
+    assert "Row trimmed_offset_ends_value allows 300 uV in every sample and is not met (stretch) in 2 of 6" in flat
+    assert cells(text, "150 to 200", "5.4 Offset at the ends") == ["150 to 200", "1", "0"]
+    assert cells(text, "above 300", "5.4 Offset at the ends") == ["above 300", "1", "1"]
+
+    assert cells(text, "trimmed_offset", "5.5 Yield") == ["trimmed_offset", "0.95", "1", "0.6667", "not met"]
+    assert cells(text, "trimmed_offset_ends", "5.5 Yield") == ["trimmed_offset_ends", "0.95", "0.6667",
+                                                                "0.3333", "not met"]
+
+
+@pytest.mark.parametrize("value, expected", [("0.95", "met"), ("0.9499", "not met")])
+def test_trim_yield_at_its_limit(tmp_path, value, expected):
+    change = replaced('trimmed_offset,"ss, mean of 3 samples",0.6666666667,,schematic',
+                      f'trimmed_offset,"ss, mean of 3 samples",{value},,schematic')
+    rows, corners, benches = datasheet.specification(TRIM_CONFIG)
+    text = datasheet.render(rows, corners, benches, trim_values(tmp_path, change), TRIM_COMMAND, "2026-12-25")
+    assert cells(text, "trimmed_offset", "5.5 Yield")[-1] == expected
+
+
+@pytest.mark.parametrize("value, expected, bin, count", [
+    ("300.0",  "is met (stretch).",                      "250 to 300", "2"),
+    ("300.01", "is not met (stretch) in 1 of 6 samples.", "above 300",  "1"),
+])
+def test_trimmed_offset_at_its_limit(tmp_path, value, expected, bin, count):
+    change = replaced("trimmed_offset_value,ss sample 1,300.5,uV,schematic",
+                      f"trimmed_offset_value,ss sample 1,{value},uV,schematic")
+    rows, corners, benches = datasheet.specification(TRIM_CONFIG)
+    text = datasheet.render(rows, corners, benches, trim_values(tmp_path, change), TRIM_COMMAND, "2026-12-25")
+    assert f"Row trimmed_offset_value allows 300 uV in every sample and {expected}" in " ".join(text.split())
+    assert cells(text, bin, "5.3 Offset after trim")[2] == count
+
+
+def test_trim_section_from_the_post_layout_run(tmp_path):
+    rows, corners, benches = datasheet.specification(TRIM_CONFIG)
+    before = trim_values(tmp_path / "before")
+    after = trim_values(tmp_path / "after", replaced("trimmed_offset_value,tt sample 1,12.5,uV,schematic",
+                                                     "trimmed_offset_value,tt sample 1,55.0,uV,schematic"),
+                        netlist="layout")
+    layout = {"cell": "opamp", "left": 0.0, "bottom": 0.0, "width": 120.0, "height": 80.0, "area": 9600.0,
+              "gds": "opamp.gds", "picture": "opamp_layout.png"}
+    text = datasheet.render(rows, corners, benches, before, TRIM_COMMAND, "2026-12-25",
+                            after, "signoff sim trim.toml loop trim --out x", layout)
+    flat = " ".join(text.split())
+    assert "The figures of this section are from the post-layout run, on the extracted netlist." in flat
+    assert cells(text, "0 to 50", "5.3 Offset after trim") == ["0 to 50", "1", "0"]
+    assert "\n6. Layout\n" in text and "\n5. Layout\n" not in text
+
+
+def test_trim_section_falls_back_to_the_schematic(tmp_path):
+    rows, corners, benches = datasheet.specification(TRIM_CONFIG)
+    before = trim_values(tmp_path / "before")
+    after = trim_values(tmp_path / "after", lambda lines: lines[:2], netlist="layout")
+    text = datasheet.render(rows, corners, benches, before, TRIM_COMMAND, "2026-12-25",
+                            after, "signoff sim trim.toml loop trim --samples 0 --out x")
+    flat = " ".join(text.split())
+    assert "from the pre-layout run, on the schematic, because the post-layout run left its samples out" in flat
+    assert cells(text, "0 to 50", "5.3 Offset after trim") == ["0 to 50", "2", "0"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("trim_step,tt sample 1,221.0,uV,schematic",  "trim_step,tt,221.0,uV,schematic",            "names no sample"),
+    ("trim_step,tt sample 1,221.0,uV,schematic",  "trim_step,tt temp=-40 sample 1,221.0,uV,schematic",
+     "not a corner"),
+    ("trim_step,tt sample 1,221.0,uV,schematic",  "trim_step,ff sample 1,221.0,uV,schematic",   "not a corner"),
+    ("trim_step,tt sample 1,221.0,uV,schematic",  "trim_step,tt sample 1,0.221,mV,schematic",   "unit 'mV'"),
+    ("trim_step,tt sample 2,222.5,uV,schematic",  "trim_step,tt sample 1,222.5,uV,schematic",   "twice"),
+    ("trim_range_low,ss sample 3,-4200.0,uV,schematic", "trim_range_low,ss sample 4,-4200.0,uV,schematic",
+     "trimmed_offset_value and trim_range_low: the corners or samples differ"),
+    ('trimmed_offset,"tt, mean of 3 samples",1.0,,schematic', 'trimmed_offset,"tt, sigma of 3 samples",1.0,,schematic',
+     "is not a mean over samples"),
+    ('trimmed_offset,"tt, mean of 3 samples",1.0,,schematic', 'trimmed_offset,"tt, mean of 4 samples",1.0,,schematic',
+     "row trimmed_offset: {'tt': 4, 'ss': 3} samples"),
+    ('trimmed_offset,"ss, mean of 3 samples",0.6666666667,,schematic',
+     'trimmed_offset,"tt, mean of 3 samples",0.6666666667,,schematic', "two values at tt"),
+    ("trimmed_offset_value,tt sample 1,12.5,uV,schematic", "trimmed_offset_value,tt sample 1,-12.5,uV,schematic",
+     "magnitude -12.5 below zero"),
+    ("trim_step,tt sample 1,221.0,uV,schematic",  "trim_step,tt sample 1,wide,uV,schematic",    "not a number"),
+])
+def test_garbled_trim_values_fail(tmp_path, old, new, message):
+    with pytest.raises(DatasheetError, match=re.escape(message)):
+        trim_figures(trim_values(tmp_path, replaced(old, new)))
+
+
+def test_missing_trim_values_fail(tmp_path):
+    values = trim_values(tmp_path, lambda lines: [line for line in lines if not line.startswith("trim_range_high,")])
+    with pytest.raises(DatasheetError, match="trim_range_high: bench trim is listed but has no values"):
+        trim_figures(values)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda row: None if row["name"] == "trim_step" else row,
+     "one row of every sample of figure trim.step_uv, the specification has 0"),
+    (lambda row: dict(row, unit="mV") if row["name"] == "trim_step" else row,
+     "row trim_step: unit 'mV', the trim section reads trim.step_uv in 'uV'"),
+    (lambda row: dict(row, max=250) if row["name"] == "trimmed_offset_ends_value" else row,
+     "row trimmed_offset_ends_value: max 250 uV against vos_limit 300 uV"),
+])
+def test_garbled_trim_rows_fail(tmp_path, change, message):
+    rows, _, _ = datasheet.specification(TRIM_CONFIG)
+    rows = [changed for changed in map(change, rows) if changed]
+    kept = {row["name"] for row in rows}
+    values = trim_values(tmp_path, lambda lines: [line for line in lines if line.split(",")[0] in kept])
+    with pytest.raises(DatasheetError, match=re.escape(message)):
+        trim_figures(values, rows=rows)
+
+
+@pytest.mark.parametrize("params, message", [
+    ({"tt": {}, "ss": {"vos_limit": 300e-6}},                  "corner tt: vos_limit 'None' is not a limit in V"),
+    ({"tt": {"vos_limit": "0.3m"}, "ss": {"vos_limit": 300e-6}}, "corner tt: vos_limit '0.3m'"),
+    ({"tt": {"vos_limit": 300e-6}, "ss": {"vos_limit": 250e-6}}, "vos_limit differs"),
+])
+def test_garbled_vos_limit_fails(tmp_path, params, message):
+    _, corners, _ = datasheet.specification(TRIM_CONFIG)
+    corners = {name: dict(corner, params=params.get(name, {})) for name, corner in corners.items()}
+    with pytest.raises(DatasheetError, match=re.escape(message)):
+        trim_figures(trim_values(tmp_path), corners=corners)

@@ -14,25 +14,20 @@ import pytest
 from overtrim import opamp, record
 from overtrim.record import RecordError
 
+import edits
+
 ROOT    = Path(__file__).resolve().parents[1]
 RECORD  = ROOT / "designs" / "opamp.toml"
 NETLIST = ROOT / "cells" / "opamp.spice"
 
 
 def edited(tmp_path, old, new, count=1):
-    text = RECORD.read_text()
-    assert old in text, old
-    path = tmp_path / "opamp.toml"
-    path.write_text(text.replace(old, new, count))
-    return path
+    return edits.edited_record(RECORD, tmp_path, old, new, count)
 
 
 def block(name):
     """The text of one [opamp.NAME] table of the committed record."""
-    text = RECORD.read_text()
-    start = text.index(f"[opamp.{name}]")
-    end = text.find("\n\n", start)
-    return text[start:end]
+    return edits.record_table(RECORD, f"opamp.{name}")
 
 
 # ---------------------------------------------------------------------------
@@ -60,6 +55,15 @@ def test_netlist_counts_follow_record():
     assert len(re.findall(r"^XCC_\d+ ", text, re.MULTILINE)) == design.cc_units
     assert len(re.findall(r"^XRZ_\d+ ", text, re.MULTILINE)) == design.rz_segments
     assert f".subckt opamp {' '.join(opamp.PORTS)}" in text
+    assert opamp.PORTS[-5:] == ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
+
+    trim = design.trim
+    for prefix, count in (("XTA", trim.aux.units // 2), ("XTB", trim.aux.units // 2),
+                          ("XTT", trim.tail.units), ("XTS", trim.switch.units),
+                          ("XTIP", trim.inv_p.units), ("XTIN", trim.inv_n.units),
+                          ("XTCOPY_", trim.copy.units), ("XTDIODE_", trim.diode.units),
+                          ("XTRD_", trim.rd_segments)):
+        assert len(re.findall(rf"^{prefix}\d", text, re.MULTILINE)) == count, prefix
 
 
 def test_rz_segments_chain_from_first_stage_to_cc(tmp_path):

@@ -10,12 +10,15 @@ import pytest
 from overtrim import opamp, spice
 from overtrim.spice import SpiceError
 
+import edits
+
 ROOT    = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES   = ROOT / "tests" / "cases" / "opamp_benches"
 NETLIST = ROOT / "cells" / "opamp.spice"
 RECORD  = ROOT / "designs" / "opamp.toml"
 TT      = spice.CORNERS["tt"]
+PINS    = "trim0 trim1 trim2 trim3 trim4"
 
 
 def copied(tmp_path, source, changes, name=None):
@@ -73,8 +76,8 @@ ENDS     = ["vos_shift_uv", "gain_db", "ugf_mhz", "pm_deg"]
 def test_loop_cm_low_end_against_loop(tmp_path):
     shifted = copied(tmp_path, BENCHES / "loop.sp", [
         ("VINP  inp 0 1.2", f"VINP  inp 0 {LOW}"),
-        ("XDUT vdd 0 inp inn out ibias opamp",
-         "XDUT   vdd 0 inp shifted out ibias opamp\nVSHIFT shifted inn {shift}"),
+        (f"XDUT vdd 0 inp inn out ibias {PINS} opamp",
+         f"XDUT   vdd 0 inp shifted out ibias {PINS} opamp\nVSHIFT shifted inn {{shift}}"),
         ("let expected_v = v(inp)", "let expected_v = v(inp) - {shift}"),
         (".nodeset v(out)=1.2 ", f".nodeset v(out)={TT.vdd / 2:g} ")])
     loop, ends = spice.run_many([job(tmp_path, "loop", shifted, shift=LOW - TT.vdd / 2),
@@ -91,24 +94,28 @@ def test_loop_cm_low_end_against_loop(tmp_path):
     assert abs(figures["gain_db"][1] - loop["gain_db"]) > 1
 
 
-# One unit of the pair drawn at twice its length offsets the op-amp by about
-# 2 mV, and the offset then moves by some 35 uV between 1.2 V and 0.2 V, in
-# opposite directions for a unit of M1 and one of M2. The offset case solves
-# its operating point at reltol 1e-5.
+# Two units of the pair drawn at twice their length offset the op-amp by
+# about 4.6 mV, and the offset then moves by some 70 uV between 1.2 V and
+# 0.2 V, in opposite directions for units of M1 and of M2. One unit moves it
+# by only 35 uV, which the trim DAC's own shift of about -28 uV at tt,
+# from its current in the load mirror, leaves at 7 uV for a unit of M2. The
+# offset case solves its operating point at reltol 1e-5.
 
 SHIFT_UV     = 0.5
 SHIFT_MIN_UV = 10.0
-LONG_UNITS   = ["XM1_1", "XM2_1"]
+LONG_UNITS   = [["XM1_1", "XM1_2"], ["XM2_1", "XM2_2"]]
 
 
-def long_unit(tmp_path, unit):
+def long_unit(tmp_path, units):
     def doubled(match):
         return f"{match.group(1)}{2 * float(match.group(2)):g}u"
 
-    text, count = re.subn(rf"^({unit} .* l=)(\d*\.?\d+)u", doubled, NETLIST.read_text(),
-                          count=1, flags=re.MULTILINE)
-    assert count == 1, unit
-    path = tmp_path / f"opamp_{unit.lower()}.spice"
+    text = NETLIST.read_text()
+    for unit in units:
+        text, count = re.subn(rf"^({unit} .* l=)(\d*\.?\d+)u", doubled, text,
+                              count=1, flags=re.MULTILINE)
+        assert count == 1, unit
+    path = tmp_path / f"opamp_{units[0].lower()}.spice"
     path.write_text(text)
     return path
 
@@ -116,11 +123,11 @@ def long_unit(tmp_path, unit):
 def test_loop_cm_prints_shift_magnitude(tmp_path):
     vcms = [1.2, LOW, TT.vdd - 1.4]
     jobs = []
-    for unit in LONG_UNITS:
-        netlist = long_unit(tmp_path, unit)
-        jobs += [job(tmp_path, f"{unit}_{vcm:g}", CASES / "offset.sp", netlist,
+    for units in LONG_UNITS:
+        netlist = long_unit(tmp_path, units)
+        jobs += [job(tmp_path, f"{units[0]}_{vcm:g}", CASES / "offset.sp", netlist,
                      vcm=vcm, shift=vcm - TT.vdd / 2) for vcm in vcms]
-        jobs.append(job(tmp_path, f"{unit}_loop_cm", BENCHES / "loop_cm.sp", netlist))
+        jobs.append(job(tmp_path, f"{units[0]}_loop_cm", BENCHES / "loop_cm.sp", netlist))
     results = spice.run_many(jobs)
 
     signs = []
@@ -191,8 +198,9 @@ OFFSETS   = ["1m", "-1m"]
 
 
 def with_offset(tmp_path, source, offset, name):
-    return copied(tmp_path, source, [("XDUT vdd 0 inp inn out ibias opamp",
-                                      f"VOS  inp offset {offset}\nXDUT vdd 0 offset inn out ibias opamp")], name)
+    return copied(tmp_path, source, [(f"XDUT vdd 0 inp inn out ibias {PINS} opamp",
+                                      f"VOS  inp offset {offset}\n"
+                                      f"XDUT vdd 0 offset inn out ibias {PINS} opamp")], name)
 
 
 def test_cmrr_with_input_offset(tmp_path):
@@ -378,26 +386,7 @@ NEAR_V    = 0.001
 
 def block_nets(path=NETLIST):
     """Ports and inner nets of the subcircuit opamp, read from its element lines."""
-    lines, inside, ports, nets = [], False, None, set()
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == opamp.CELL:
-            inside, ports = True, words[2:]
-        elif words[0].lower() == ".ends" and inside:
-            break
-        elif inside:
-            nodes = [word for word in words[1:] if "=" not in word]
-            assert words[0][0].upper() == "X" and len(nodes) >= 3, f"{path}: {line}"
-            nets.update(nodes[:-1])
-    else:
-        raise AssertionError(f"{path}: no subcircuit {opamp.CELL} ending in .ends")
-    assert ports == opamp.PORTS, ports
-    return ports, sorted(nets - set(ports))
+    return edits.block_nets(path, opamp.CELL, opamp.PORTS)
 
 
 def bench_nets(text, netlist=NETLIST):
@@ -442,6 +431,88 @@ def test_new_inner_net_fails_the_list(tmp_path):
     netlist.write_text(NETLIST.read_text().replace("XCC_1 CZ OUT", "XCC_1 CC1 OUT", 1))
     named, wanted = bench_nets((BENCHES / "supply.sp").read_text(), netlist)
     assert wanted - set(named) == {"xdut.cc1"}
+
+
+# ---------------------------------------------------------------------------
+# Trim code and starts inside the rppd chains
+# ---------------------------------------------------------------------------
+# Each bench and case drives the record's code, every TRIM pin from VDD or
+# ground through a 0 V source, and starts every net inside an rppd chain,
+# because a net left out meets a singular matrix on the first Newton step.
+
+TRIM_LINE = re.compile(r"^VTRIM(\d) trim(\d) (\S+) 0$", re.MULTILINE)
+NODESET   = re.compile(r"^\.nodeset (.+)$", re.MULTILINE)
+STARTED   = re.compile(r"v\(xdut\.(\w+)\)=")
+DECKS     = [BENCHES / f"{bench}.sp" for bench in GUARDED] + \
+            [CASES / f"{case}.sp" for case in ("currents", "loop_open", "offset")]
+
+
+def trim_levels(text):
+    """The rail behind each TRIM pin of a deck, TRIM0 first."""
+    levels = {}
+    for bit, pin, rail in TRIM_LINE.findall(text):
+        assert bit == pin and int(bit) not in levels, (bit, pin)
+        levels[int(bit)] = rail
+    assert sorted(levels) == list(range(opamp.TRIM_BITS)), levels
+    return [levels[bit] for bit in range(opamp.TRIM_BITS)]
+
+
+def code_of(levels):
+    assert set(levels) <= {"vdd", "0"}, levels
+    return sum(1 << bit for bit, rail in enumerate(levels) if rail == "vdd")
+
+
+def rppd_nets(path=NETLIST):
+    """Inner nets of the op-amp at either end of an rppd segment."""
+    ports, inner = block_nets(path)
+    ends = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 4 and words[4] == "rppd":
+            ends.update(words[1:3])
+    return sorted(ends & set(inner))
+
+
+def started(text):
+    return set(STARTED.findall(" ".join(NODESET.findall(text))))
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=[deck.stem for deck in DECKS])
+def test_deck_drives_record_code(deck):
+    text = deck.read_text()
+    assert code_of(trim_levels(text)) == opamp.load(RECORD).trim.code
+    assert re.search(rf"^XDUT +vdd 0 .* ibias {PINS} opamp$", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=[deck.stem for deck in DECKS])
+def test_deck_starts_rppd_nets(deck):
+    wanted = {net.lower() for net in rppd_nets()}
+    assert {"rz1", "vp", "vn", "rd1"} <= wanted
+    assert wanted - started(deck.read_text()) == set()
+
+
+def test_trim_levels_read_bit_by_bit():
+    assert code_of(["vdd", "0", "0", "0", "0"]) == 1
+    assert code_of(["0", "0", "0", "0", "vdd"]) == 16
+    text = (BENCHES / "supply.sp").read_text()
+    with pytest.raises(AssertionError):
+        trim_levels(text.replace("VTRIM2 trim2 0 0\n", ""))
+    with pytest.raises(AssertionError):
+        trim_levels(text.replace("VTRIM2 trim2 0 0", "VTRIM2 trim3 0 0"))
+    with pytest.raises(AssertionError):
+        code_of(["vdd", "0", "0", "0", "inp"])
+
+
+def test_new_rppd_net_fails_the_start(tmp_path):
+    netlist = tmp_path / "opamp.spice"
+    text = NETLIST.read_text()
+    last = re.search(r"^XTRD_(\d+) (\S+) VN (.*)$", text, re.MULTILINE)
+    count = int(last.group(1))
+    netlist.write_text(text.replace(last.group(0),
+                                    f"XTRD_{count} {last.group(2)} RD{count} {last.group(3)}\n"
+                                    f"XTRD_{count + 1} RD{count} VN {last.group(3)}"))
+    missing = {net.lower() for net in rppd_nets(netlist)} - started((BENCHES / "loop.sp").read_text())
+    assert missing == {f"rd{count}"}
 
 
 def wrapped(tmp_path, case, net, cut, values, name):

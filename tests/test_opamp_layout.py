@@ -110,10 +110,14 @@ def drawn_passives(design, text):
     slots = [name for row in cc.rows for name in row]
     caps = len(re.findall(r"^XCC_\d+ .* cap_cmim ", text, re.MULTILINE))
     segments = len(re.findall(r"^XRZ_\d+ .* rppd ", text, re.MULTILINE))
+    drive = len(re.findall(r"^XTRD_\d+ .* rppd ", text, re.MULTILINE))
     side = round(design.cc_side, DIGITS)
     plates = Counter({(side, side): caps + slots.count(DUMMY)})
     bodies = Counter({(round(design.rz_w, DIGITS), round(design.rz_l, DIGITS)):
                       segments + rz.slots.count(DUMMY)})
+    # the drive resistor's array carries a dummy at each side, as Rz's does
+    trim = design.trim
+    bodies[(round(trim.rd_w, DIGITS), round(trim.rd_l, DIGITS))] += drive + 2
     return plates, bodies
 
 
@@ -138,7 +142,10 @@ def test_transistors_match_the_netlist(layout):
     found, dummies = layout
     expected = schematic_transistors(SCHEMATIC.read_text())
     design = opamp.load(RECORD)
-    assert len(expected) == sum(device.units for device in design.devices.values())
+    trim = design.trim
+    dac = sum(getattr(trim, name).units
+              for name in ("aux", "tail", "copy", "diode", "switch", "inv_p", "inv_n"))
+    assert len(expected) == sum(device.units for device in design.devices.values()) + dac
     assert len(found) == len(expected)
     assert mismatch(expected, found) == []
     assert dummies > 0
@@ -169,14 +176,16 @@ def changed(name, **sizes):
     return dataclasses.replace(design, devices=devices)
 
 
-SOURCE = "sg13_hv_pmos w=26 l=2 ng=2 gate IBIAS channel OUT/VDD"
-DRIVER = "sg13_hv_nmos w=11.04 l=1.01 ng=2 gate X1 channel OUT/VSS"
+RECORDED = opamp.load(RECORD).devices
+M7, M6   = RECORDED["m7"], RECORDED["m6"]
+SOURCE   = f"sg13_hv_pmos w={M7.w:g} l={M7.l:g} ng={M7.ng} gate IBIAS channel OUT/VDD"
+DRIVER   = f"sg13_hv_nmos w={M6.w:g} l=1.01 ng={M6.ng} gate X1 channel OUT/VSS"
 
 
 @pytest.mark.parametrize("name, sizes, line", [
-    ("m7", {"units": 54}, f"{SOURCE}: layout 53, netlist 54"),
-    ("m7", {"units": 52}, f"{SOURCE}: layout 53, netlist 52"),
-    ("m6", {"l": 1.01},   f"{DRIVER}: layout 0, netlist 8"),
+    ("m7", {"units": M7.units + 1}, f"{SOURCE}: layout {M7.units}, netlist {M7.units + 1}"),
+    ("m7", {"units": M7.units - 1}, f"{SOURCE}: layout {M7.units}, netlist {M7.units - 1}"),
+    ("m6", {"l": 1.01},             f"{DRIVER}: layout 0, netlist {M6.units}"),
 ])
 def test_changed_record_fails(layout, name, sizes, line):
     # The netlist of a changed record against the layout of the old one

@@ -235,7 +235,8 @@ def test_rppd_series_ends_and_dummies(design):
 # ---------------------------------------------------------------------------
 
 FOLDS = [([1, 5, 53], 5), ([1, 2, 53], 5), ([1, 5, 53], 3), ([2, 2, 4], 3),
-         ([3, 4], 2), ([1, 1, 1], 1), ([2, 6, 10], 4), ([5, 7, 9], 3)]
+         ([3, 4], 2), ([1, 1, 1], 1), ([2, 6, 10], 4), ([5, 7, 9], 3),
+         ([1, 5, 62], 5), ([1, 5, 60], 5)]
 
 
 @pytest.mark.parametrize("ratios, rows", FOLDS)
@@ -250,13 +251,14 @@ def test_fold_keeps_fillers_at_row_ends(ratios, rows):
 
 
 @pytest.mark.parametrize("ratios, rows", FOLDS)
-def test_fold_is_point_symmetric_for_even_counts(ratios, rows):
+def test_fold_is_point_symmetric_but_for_two_units(ratios, rows):
     grid = primitives.fold(ratios, rows)
     height, width = len(grid), len(grid[0])
     for device, count in enumerate(ratios):
         slots = [(r, c) for r in range(height) for c in range(width) if grid[r][c] == device]
         mirrored = sum(1 for r, c in slots if grid[height - 1 - r][width - 1 - c] == device)
-        assert mirrored >= count - 1
+        # an odd unit left over, and the unit the largest device lends it
+        assert mirrored >= count - 2
 
 
 def test_fold_puts_the_smallest_odd_device_at_the_centre():
@@ -284,3 +286,15 @@ def test_mirror_rows_refused(design, rows):
     entry = dict(design["mirror_p"], rows=rows)
     with pytest.raises(ParameterError, match="rows"):
         primitives.mirror_array("mirror_p", entry)
+
+
+@pytest.mark.parametrize("units7", [53, 60, 61, 62, 63, 64])
+def test_fold_keeps_small_devices_near_the_centre(units7):
+    # M8 and M5 stay within a slot or two of the centre whatever M7's parity
+    grid = primitives.fold([1, 5, units7], 5)
+    height, width = len(grid), len(grid[0])
+    for device, count in ((0, 1), (1, 5)):
+        slots = [(r, c) for r in range(height) for c in range(width) if grid[r][c] == device]
+        row = sum(r for r, _ in slots) / count - (height - 1) / 2
+        column = sum(c for _, c in slots) / count - (width - 1) / 2
+        assert abs(row) <= 0.5 and abs(column) <= 1.0, (device, row, column)

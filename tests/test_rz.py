@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from overtrim import opamp, rz, sizing
+from overtrim import opamp, rz, sizing, spice
 from overtrim.rz import RzError
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -164,9 +164,9 @@ def test_rewrite_changes_only_rz_l_and_its_comment(design, tmp_path):
     new = rz.rewrite(text, 3.24, 1702.4)
     changed = [(old, line) for old, line in zip(text.splitlines(), new.splitlines()) if old != line]
     assert changed == [
-        ("# nulling resistor, rppd segments in series (1598 Ohm by the formula at tt)",
+        ("# nulling resistor, rppd segments in series (1624 Ohm by the formula at tt)",
          "# nulling resistor, rppd segments in series (1702 Ohm by the formula at tt)"),
-        ("l        = 3.04", "l        = 3.24"),
+        ("l        = 2.89", "l        = 3.24"),
     ]
     path = tmp_path / "opamp.toml"
     path.write_text(new)
@@ -174,9 +174,9 @@ def test_rewrite_changes_only_rz_l_and_its_comment(design, tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (" (1598 Ohm by the formula at tt)", "", "no '\\(NNNN Ohm"),
+    (" (1624 Ohm by the formula at tt)", "", "no '\\(NNNN Ohm"),
     ("[opamp.rz]\n", "", "0 \\[opamp.rz\\] tables"),
-    ("l        = 3.04\n", "", "no l line"),
+    ("l        = 2.89\n", "", "no l line"),
 ])
 def test_rewrite_refuses_an_unknown_format(old, new, message):
     text = RECORD.read_text()
@@ -192,10 +192,22 @@ def test_model_gives_the_record_its_own_rz(design, tmp_path):
     found = rz.model(design, tmp_path)
     comment = int(re.search(r"\((\d+) Ohm by the formula", RECORD.read_text()).group(1))
     assert sizing.rz_formula(found.gm6, found.cc, found.c1) == pytest.approx(comment, abs=0.5)
-    # the record's Rz with the end terms reads about 6 % above the first cut's
-    # scaled figure in the comment
-    assert found.record_rz == pytest.approx(comment * 1.065, rel=0.02)
+    # the first cut reads the segment length off the line with its end terms,
+    # so the drawn Rz sits on the formula but for the 0.01 um grid
+    assert found.record_rz == pytest.approx(comment, rel=0.005)
     assert found.segment.ends > 0
+
+
+def test_model_c1_takes_the_trim_dac(design, tmp_path):
+    # the device C1 is the model's X1 node, the trim DAC's B side included
+    typical = spice.CORNERS["tt"]
+    found = rz.model(design, tmp_path)
+    drive = sizing.passive_probe(design, [("tt", typical)], tmp_path / "drive")
+    values = sizing.bias(design, typical, sizing.VCM, sizing.VCM,
+                         drive[sizing.passive_key(typical)][2])
+    assert found.c1 == pytest.approx(sizing.node_capacitance(values, "X1"), rel=1e-9)
+    without = sizing.node_capacitance(dict(values, dac=False), "X1")
+    assert found.c1 - without > 40 * FEMTO
 
 
 @pytest.mark.parametrize("short, long_, r_short, r_long", [
@@ -212,9 +224,11 @@ def test_segment_line_against_the_sheet_figure():
     assert SEGMENT.length(SEGMENT.resistance(5.0)) == pytest.approx(5.0)
 
 
-# The record's Rz with its end terms is about 1700 Ohm at tt. The formula
-# asks about that with the X1 wiring of the drawn op-amp (about 120 fF),
-# 5 % less with almost none and 5 % more with about 250 fF.
+# The record's Rz with its end terms is about 1620 Ohm at tt, where the
+# formula puts it with no wiring. About 100 fF on X1 moves the formula by
+# 5 %, so 50 fF more than the case's 9.4 fF leaves the record and 300 fF
+# lengthens Rz. A record drawn at 3.2 um, 10 % above the formula, is
+# shortened with the case's wiring alone.
 def with_wiring(tmp_path, farads):
     netlist = tmp_path / "opamp.spice"
     extra = f"Cbig x1 VSS {farads}\n" if farads else ""
@@ -225,29 +239,31 @@ def with_wiring(tmp_path, farads):
 def test_drawn_wiring_leaves_the_record(tmp_path):
     record = tmp_path / "opamp.toml"
     record.write_text(RECORD.read_text())
-    result = command(record, with_wiring(tmp_path, "110f"), "--write", "--work", tmp_path / "work")
+    result = command(record, with_wiring(tmp_path, "50f"), "--write", "--work", tmp_path / "work")
     assert result.returncode == 0, result.stderr
-    assert "rz_l stays 3.04 um" in result.stdout
+    assert "rz_l stays 2.89 um" in result.stdout
     assert record.read_text() == RECORD.read_text()
 
 
-@pytest.mark.parametrize("farads, longer", [("", False), ("300f", True)])
-def test_wiring_past_the_limit_writes_both_ways(tmp_path, farads, longer):
+@pytest.mark.parametrize("drawn, farads, longer", [(3.2, "", False), (2.89, "300f", True)])
+def test_wiring_past_the_limit_writes_both_ways(tmp_path, drawn, farads, longer):
     record = tmp_path / "opamp.toml"
-    record.write_text(RECORD.read_text())
+    comment = int(re.search(r"\((\d+) Ohm by the formula", RECORD.read_text()).group(1))
+    text = rz.rewrite(RECORD.read_text(), drawn, comment)
+    record.write_text(text)
     netlist = with_wiring(tmp_path, farads)
     result = command(record, netlist, "--work", tmp_path / "work")
     assert result.returncode == 0, result.stderr
     assert "would write rz_l" in result.stdout
-    assert record.read_text() == RECORD.read_text()
+    assert record.read_text() == text
 
     result = command(record, netlist, "--write", "--work", tmp_path / "work")
     assert result.returncode == 0, result.stderr
     written = opamp.load(record)
     if longer:
-        assert written.rz_l > 3.04 * 1.04
+        assert written.rz_l > drawn * 1.04
     else:
-        assert written.rz_l < 3.04 * 0.96
+        assert written.rz_l < drawn * 0.96
     assert written.rz_segments == 2
 
 

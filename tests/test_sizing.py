@@ -7,9 +7,10 @@ import re
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from overtrim import opamp, sizing, spice
+from overtrim import opamp, sizing, spice, tables
 from overtrim.sizing import SizingError
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -30,11 +31,29 @@ def typical(tmp_path_factory):
     """Predicted and simulated figures of the committed record at tt."""
     work = tmp_path_factory.mktemp("typical")
     design = opamp.load(RECORD)
-    probe = sizing.passives([TT], design.cc_side, design.rz_w, sizing.RZ_MAX_L, work)
-    passive = {"tt": sizing._scaled(probe[TT], design.rz_l)}
-    model = sizing.predicted(design, [("tt", TT)], passive)
-    simulation = sizing.simulated(NETLIST, [TT], work)
+    where = [("tt", TT)]
+    model = sizing.predicted(design, where, sizing.passive_probe(design, where, work))
+    simulation = sizing.simulated(NETLIST, where, work)
     return model, simulation
+
+
+@pytest.fixture(scope="module")
+def drive(tmp_path_factory):
+    """The committed record's whole trim drive resistance at tt (Ohm)."""
+    design = opamp.load(RECORD)
+    probe = sizing.passive_probe(design, [("tt", TT)], tmp_path_factory.mktemp("drive"))
+    return probe[sizing.passive_key(TT)][2]
+
+
+def loop_margins(design, netlist, work):
+    """Model and loop bench figures at every corner: {corner: (model, bench)}."""
+    where = sizing.points()
+    probe = sizing.passive_probe(design, where, work / "passives")
+    jobs = [(spice.bench(sizing.BENCHES / "loop.sp", corner, [netlist]), work / f"loop_{key}")
+            for key, corner in where]
+    benches = spice.run_many(jobs)
+    return {key: (sizing.predict(design, corner, probe[sizing.passive_key(corner)])[0], bench)
+            for (key, corner), bench in zip(where, benches)}
 
 
 # ---------------------------------------------------------------------------
@@ -45,12 +64,27 @@ def test_record_is_sized_again_to_the_same_text(cut):
     assert sizing.record_text(design, notes) == RECORD.read_text()
 
 
-# Rz (1.6 kOhm) is below one segment at RZ_MAX_L (3.2 kOhm), so the least
+# Rz (1.9 kOhm) is below one segment at RZ_MAX_L (3.2 kOhm), so the least
 # count sets the segments.
 def test_rz_takes_two_segments_at_least(cut):
     design, _, _ = cut
     assert sizing.RZ_LEAST_SEGMENTS == 2
     assert design.rz_segments == sizing.RZ_LEAST_SEGMENTS
+
+
+def test_cut_meets_its_aims_at_every_point(cut):
+    design, _, notes = cut
+    figures = notes["figures"]
+    assert len(figures) == 3 * len(sizing.points(crossings=True))
+    assert sizing.least(figures, "ugf_mhz")[1] >= sizing.UGF_SS / 1e6
+    assert sizing.least(figures, "pm_deg")[1] >= sizing.PM_AIM
+    assert design.devices["m7"].units % 2 == 1
+    assert design.trim == opamp.trim_rule(design.devices, design.ibias_ua)
+
+
+@pytest.mark.parametrize("units, wanted", [(60, 61), (61, 61), (1, 1)])
+def test_bias_array_takes_an_odd_m7(units, wanted):
+    assert sizing.odd(units) == wanted
 
 
 def test_drift_stays_within_60_uv(cut):
@@ -73,23 +107,40 @@ def test_headroom_at_both_common_mode_ends(cut):
 
 
 # ---------------------------------------------------------------------------
-# Model against ngspice at tt
+# Model against ngspice
 # ---------------------------------------------------------------------------
-# Measured on the committed record at tt: the model reads the crossing 5 %
-# and the phase margin 8.6 deg high, and ngspice's rising edge is 19 % below
-# I5/Cc.
+# Measured on the record of 2026-12-25 (python3 -m overtrim.sizing --compare):
+# the model reads the phase margin within 0.82 deg of the loop bench and the
+# crossing within 3.5 % at the five corners.
+PM_LIMIT = 2.0
+
+
+def test_phase_margin_of_the_record_against_the_loop_bench(tmp_path):
+    design = opamp.load(RECORD)
+    margins = loop_margins(design, NETLIST, tmp_path)
+    assert set(margins) == set(spice.CORNERS)
+    for name, (model, bench) in margins.items():
+        assert abs(model["pm_deg"] - bench["pm_deg"]) <= PM_LIMIT, name
+        assert model["ugf_mhz"] == pytest.approx(bench["ugf_mhz"], rel=0.05), name
+
+
+def test_phase_margin_of_the_cut_against_the_loop_bench(cut, tmp_path):
+    design, _, _ = cut
+    netlist = sizing._netlist(design, tmp_path / "cut")
+    for name, (model, bench) in loop_margins(design, netlist, tmp_path).items():
+        assert abs(model["pm_deg"] - bench["pm_deg"]) <= PM_LIMIT, name
+
+
 def test_loop_crossing_against_ngspice(typical):
     model, simulation = typical
-    assert model["tt"]["ugf_mhz"] == pytest.approx(simulation["tt"]["ugf_mhz"], rel=0.10)
-    for end in sizing.CM_ENDS:
-        assert model[f"tt {end}"]["ugf_mhz"] == pytest.approx(simulation[f"tt {end}"]["ugf_mhz"],
-                                                              rel=0.10)
+    for key in ("tt",) + tuple(f"tt {end}" for end in sizing.CM_ENDS):
+        assert model[key]["ugf_mhz"] == pytest.approx(simulation[key]["ugf_mhz"], rel=0.05), key
 
 
 def test_phase_margin_against_ngspice(typical):
     model, simulation = typical
     for key in ("tt",) + tuple(f"tt {end}" for end in sizing.CM_ENDS):
-        assert 0 <= model[key]["pm_deg"] - simulation[key]["pm_deg"] <= 10
+        assert abs(model[key]["pm_deg"] - simulation[key]["pm_deg"]) <= PM_LIMIT, key
 
 
 def test_gain_and_supply_against_ngspice(typical):
@@ -118,9 +169,9 @@ def test_starved_second_stage_slows_the_rising_edge(tmp_path):
     design = opamp.load(RECORD)
     devices = dict(design.devices, m7=replace(design.devices["m7"], units=8))
     starved = replace(design, devices=devices)
-    probe = sizing.passives([TT], starved.cc_side, starved.rz_w, sizing.RZ_MAX_L, tmp_path)
-    unit_c, _ = probe[TT]
-    model, values = sizing.predict(starved, TT, sizing._scaled(probe[TT], starved.rz_l))
+    probe = sizing.passive_probe(starved, [("tt", TT)], tmp_path)[sizing.passive_key(TT)]
+    unit_c = probe[0]
+    model, values = sizing.predict(starved, TT, probe)
     netlist = sizing._netlist(starved, tmp_path)
     result = spice.run(spice.bench(sizing.BENCHES / "slew.sp", TT, [netlist]), tmp_path / "slew")
 
@@ -146,10 +197,9 @@ def test_slew_edges_take_their_own_limits():
     assert figures["fall_vus"] == pytest.approx(50e-6 / 1.5e-12 / 1e6)
 
 
-def test_load_mirror_pole_is_in_the_model(tmp_path):
-    design = opamp.load(RECORD)
-    values = sizing.bias(design, TT, sizing.VCM, sizing.VCM)
-    c_da = (values["m3"]["cgg"] + values["m4"]["cgg"] + values["m1"]["cj"] + values["m3"]["cj"])
+def test_load_mirror_pole_is_in_the_model(drive):
+    values = record_values(drive)
+    c_da = sizing.node_capacitance(values, "DA")
     mirror = (values["m3"]["gm"] + values["m3"]["gds"] + values["m1"]["gds"]) / (2 * math.pi * c_da)
     poles, _ = sizing.poles_and_zeros(values, 1.5e-12, 1600)
     assert min(abs(abs(pole) / mirror - 1) for pole in poles) < 0.05
@@ -187,6 +237,45 @@ def test_empty_results_fail():
         sizing.largest({})
     with pytest.raises(SizingError):
         sizing.least_margin({})
+
+
+@pytest.mark.parametrize("crossing, margin, met", [
+    (23.0, 61.0, True), (22.99, 61.0, False), (23.0, 60.99, False)])
+def test_margins_just_past_each_aim(crossing, margin, met):
+    figures = {"a": {"ugf_mhz": crossing, "pm_deg": 70.0}, "b": {"ugf_mhz": 30.0, "pm_deg": margin}}
+    found_crossing, found_margin, found_met = sizing.margins_met(figures)
+    assert found_crossing == ("a", crossing)
+    assert found_margin == ("b", margin)
+    assert found_met is met
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_points_in_either_order(order):
+    rows = [("a", ({"ugf_mhz": 24.0, "idd_ma": 0.6}, {"ugf_mhz": 25.0, "idd_ma": 0.7})),
+            ("b", ({"ugf_mhz": 26.0, "idd_ma": 0.5}, {"ugf_mhz": 23.5, "idd_ma": 0.8})),
+            ("b cm low", ({"ugf_mhz": 20.0}, {"ugf_mhz": 26.0}))]
+    rows = dict([rows[index] for index in order] + [rows[2]])
+    rows = {key: ({**model, **{name: 1.0 for name, _ in sizing.WORST if name not in model}},
+                  {**bench, **{name: 1.0 for name, _ in sizing.WORST
+                               if name not in bench and "cm" not in key}})
+            for key, (model, bench) in rows.items()}
+    worst = sizing.worst_points(rows)
+    assert worst["ugf_mhz"] == (("b cm low", 20.0), ("b", 23.5))
+    assert worst["idd_ma"] == (("a", 0.6), ("b", 0.8))
+
+
+def test_figures_find_their_point():
+    where = sizing.points(crossings=True)
+    assert sizing.base_point("ss_bcs cm low", where) == ("ss_bcs", spice.CORNERS["ss_bcs"])
+    assert sizing.base_point("ss -40 C 3 V cm high", where)[0] == "ss -40 C 3 V"
+    with pytest.raises(SizingError, match="no point gives"):
+        sizing.base_point("ss cm middle", where)
+
+
+def test_every_end_is_a_point_once():
+    keys = [key for key, _ in sizing.points(crossings=True)]
+    assert len(keys) == len(set(keys)) == 21
+    assert "ss 125 C 3 V" not in keys and "ss 125 C 3.6 V" in keys
 
 
 def test_loop_cm_printed_once_per_end_is_required(tmp_path):
@@ -239,21 +328,409 @@ def test_point_just_outside_the_bound_fails(error):
 # ---------------------------------------------------------------------------
 # Operating point from the tables
 # ---------------------------------------------------------------------------
-OPERATING = sizing.OFFSET_DECK.split(".control")[0] + ".control\nop\n"
-DEVICES = {"m1": "pmos", "m3": "nmos", "m4": "nmos", "m5": "pmos", "m6": "nmos", "m7": "pmos"}
+DEVICES = {"m1": "pmos", "m2": "pmos", "m3": "nmos", "m4": "nmos", "m5": "pmos", "m6": "nmos",
+           "m7": "pmos", "m8": "pmos"}
+NODE_VOLTAGES = ("tail", "da", "x1")
+BITS = range(opamp.TRIM_BITS)
+TRIM_VOLTAGES = ("vp", "vn") + tuple(f"{net}{bit}" for net in ("s", "ga", "gb") for bit in BITS)
 
 
-def test_table_bias_against_operating_point(tmp_path):
+def bit_of(trim, level):
+    """The first bit that the record's code sets to a level."""
+    return next(bit for bit in BITS if (trim.code >> bit & 1) == level)
+
+
+@pytest.fixture(scope="module")
+def operating(tmp_path_factory):
+    """ngspice's operating point of the committed record's follower at tt."""
     design = opamp.load(RECORD)
-    model = sizing.bias(design, TT, sizing.VCM, sizing.VCM)
-    body = OPERATING
+    body = sizing.fill(sizing.OFFSET_DECK, design).split(".control")[0] + ".control\nop\n"
     for name, kind in DEVICES.items():
-        for value in ("ids", "gm", "cgg"):
+        for value in ("ids", "gm", "cgg", "cgs", "cdg", "cgsol", "cgdol", "cjd", "cjs"):
             body += f"let {name}_{value} = @n.xop.x{name}_1.nsg13_hv_{kind}[{value}]\nprint {name}_{value}\n"
-    result = spice.run(spice.deck("operating point", body + ".endc\n", TT, [NETLIST]), tmp_path / "op")
 
+    # one unit of each trim device, on a high bit and on a low one
+    high, low = bit_of(design.trim, 1), bit_of(design.trim, 0)
+    units = {"a_high": f"xta{high}_1", "b_high": f"xtb{high}_1", "tail_high": f"xtt{high}_1",
+             "a_low": f"xta{low}_1", "b_low": f"xtb{low}_1", "tail_low": f"xtt{low}_1",
+             "copy": "xtcopy_1"}
+    for name, instance in units.items():
+        body += f"let {name}_ids = @n.xop.{instance}.nsg13_hv_pmos[ids]\nprint {name}_ids\n"
+    for node in NODE_VOLTAGES + TRIM_VOLTAGES:
+        body += f"let v_{node} = v(xop.{node})\nprint v_{node}\n"
+    body += "let v_out = v(out)\nprint v_out\n"
+    work = tmp_path_factory.mktemp("operating")
+    return spice.run(spice.deck("operating point", body + ".endc\n", TT, [NETLIST]), work / "op")
+
+
+# Overlaps and junctions are small on some devices, so each is held to a
+# share of the device's whole gate capacitance. The pair's sources sit 1 V
+# above its well, and the tables have no body effect, so the pair's Cgs reads
+# 5 % of Cgg low (measured at tt).
+SHARE = {"m1": 0.06, "m2": 0.06}
+
+
+def test_table_bias_against_operating_point(operating, drive):
+    design = opamp.load(RECORD)
+    model = sizing.bias(design, TT, sizing.VCM, sizing.VCM, drive)
     for name in DEVICES:
         units = design.devices[name].units
         for value, key in (("ids", "id"), ("gm", "gm"), ("cgg", "cgg")):
-            simulated = abs(result[f"{name}_{value}"]) * units
+            simulated = abs(operating[f"{name}_{value}"]) * units
             assert abs(model[name][key] / simulated - 1) <= 0.03, (name, value)
+        whole = operating[f"{name}_cgg"] * units
+        for value in ("cgs", "cdg", "cgsol", "cgdol", "cjd", "cjs"):
+            simulated = operating[f"{name}_{value}"] * units
+            assert abs(model[name][value] - simulated) <= SHARE.get(name, 0.03) * whole, (name, value)
+
+
+# The unit pairs' wells sit at VDD and the tables have no body effect, so
+# the model puts their sources about 0.55 V low (1.38 V against 1.93 V at
+# tt). Their currents and the drive levels, which the op-amp sees, are held.
+TRIM_SHARE = 0.04
+
+
+def test_trim_bias_against_operating_point(operating, drive):
+    design = opamp.load(RECORD)
+    model = sizing.bias(design, TT, sizing.VCM, sizing.VCM, drive)
+    dac = sizing.trim_bias(design, TT, model["m8"]["vgs"], model["vda"], model["vx1"], drive)
+    for state in ("high", "low"):
+        found = dac["states"][state]
+        for side in ("a", "b", "tail"):
+            simulated = abs(operating[f"{side}_{state}_ids"]) * 1e6
+            assert found[side] == pytest.approx(simulated, rel=TRIM_SHARE), (state, side)
+    copy = abs(operating["copy_ids"]) * design.trim.copy.units * 1e6
+    assert dac["copy_ua"] == pytest.approx(copy, rel=TRIM_SHARE)
+    for rail in ("vp", "vn"):
+        assert dac[rail] == pytest.approx(operating[f"v_{rail}"], abs=5e-3), rail
+
+    # the high bit's A side carries more, and the tails feed both drains
+    assert dac["states"]["high"]["a"] > dac["states"]["high"]["b"]
+    assert dac["states"]["low"]["a"] < dac["states"]["low"]["b"]
+    assert model["m3"]["id"] == pytest.approx(model["m1"]["id"] + model["trim_da"], rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Trim DAC in the cut
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("code, high", [(16, 16), (15, 15), (0, 0), (31, 31)])
+def test_bit_states(code, high):
+    trim = replace(opamp.load(RECORD).trim, code=code)
+    assert sizing.bit_states(trim) == {"high": high, "low": 31 - high}
+
+
+@pytest.mark.parametrize("code", [0, 31])
+def test_codes_with_one_state_only(code, drive):
+    design = opamp.load(RECORD)
+    design = replace(design, trim=replace(design.trim, code=code))
+    values = sizing.bias(design, TT, sizing.VCM, sizing.VCM, drive)
+    more, less = ("trim_x1", "trim_da") if code == 0 else ("trim_da", "trim_x1")
+    assert values[more] > values[less]
+    assert values["trim_a"]["id"] == pytest.approx(values["trim_da"], rel=1e-9)
+
+
+@pytest.mark.parametrize("drive", [None, 0.0, -1e3, float("nan")])
+def test_trim_without_a_drive_resistance_fails(drive):
+    with pytest.raises(SizingError, match="drive resistance"):
+        sizing.bias(opamp.load(RECORD), TT, sizing.VCM, sizing.VCM, drive)
+
+
+def test_values_without_the_dac_flag_fail(drive):
+    values = record_values(drive)
+    del values["dac"]
+    with pytest.raises(SizingError, match="whether the trim DAC"):
+        sizing.node_capacitance(values, "X1")
+
+
+def test_missing_trim_device_fails(drive):
+    values = record_values(drive)
+    del values["trim_b"]
+    with pytest.raises(SizingError, match="no small-signal values of trim_b"):
+        sizing.device_matrices(values)
+
+
+def test_design_without_trim_leaves_its_node_out():
+    values = sizing.bias(replace(opamp.load(RECORD), trim=None), TT, sizing.VCM, sizing.VCM)
+    assert values["dac"] is False
+    assert sizing.model_nodes(values) == sizing.NODES
+    with pytest.raises(SizingError, match="node 'STRIM' is not in the loop model"):
+        sizing.node_capacitance(values, "STRIM")
+
+
+def test_matrices_of_the_wrong_size_fail(drive):
+    g, c = sizing.matrices(record_values(drive), 1.5e-12, 1600)
+    with pytest.raises(SizingError, match="over 7 nodes"):
+        sizing.return_ratio(g, c, [1e6], sizing.NODES)
+
+
+def test_load_mirror_carries_the_trim_tails(drive):
+    values = record_values(drive)
+    assert values["m3"]["id"] == pytest.approx(values["m1"]["id"] + values["trim_da"], rel=1e-9)
+    assert values["m4"]["id"] == pytest.approx(values["m2"]["id"] + values["trim_x1"], rel=1e-9)
+    tails = values["trim_tail"]["id"]
+    assert values["trim_da"] + values["trim_x1"] == pytest.approx(tails, rel=1e-6)
+    assert values["idd"] == pytest.approx(
+        sum(values[name]["id"] for name in ("m5", "m7", "m8", "trim_tail", "trim_copy")), rel=1e-6)
+
+
+def test_balance_counts_the_trim_tails():
+    # (W/L)6/(W/L)4 = 2 I7/(I5 + IT), IT about 0.9 M8 units
+    design = sizing.design_from(148, 61, 1.0, 2.89, 2)
+    devices = design.devices
+    assert design.trim == opamp.trim_rule(devices, design.ibias_ua)
+    share = sizing.trim_share(design.trim, devices["m8"], design.ibias_ua)
+    assert 0.8 < share < 1.0
+    ratio = lambda name: devices[name].total_w / devices[name].l
+    wanted = 2 * ratio("m4") * devices["m7"].units / (devices["m5"].units + share)
+    assert ratio("m6") == pytest.approx(wanted, rel=0.01)
+    assert ratio("m6") < 2 * ratio("m4") * devices["m7"].units / devices["m5"].units * 0.9
+
+
+def test_drive_needs_the_rz_width():
+    design = opamp.load(RECORD)
+    line = (1e-13, 250.0, 80.0)
+    assert sizing.passive_on_line(line, design)[2] == pytest.approx(
+        (250.0 * design.trim.rd_l + 80.0) * design.trim.rd_segments)
+    narrow = replace(design, trim=replace(design.trim, rd_w=0.5))
+    with pytest.raises(SizingError, match="one segment line cannot give both"):
+        sizing.passive_on_line(line, narrow)
+
+
+def test_record_takes_the_rule_trim_only():
+    design = opamp.load(RECORD)
+    other = replace(design, trim=replace(design.trim, code=5))
+    with pytest.raises(SizingError, match="other than the rule's"):
+        sizing.record_text(other, {"rz_formula": 1600})
+
+
+@pytest.mark.parametrize("code, high", [(16, {4}), (5, {0, 2})])
+def test_decks_drive_the_record_code(code, high):
+    design = opamp.load(RECORD)
+    design = replace(design, trim=replace(design.trim, code=code))
+    deck = sizing.fill(sizing.OFFSET_DECK, design)
+    for bit in BITS:
+        level = "vdd" if bit in high else "0"
+        assert f"VTRIM{bit} trim{bit} {level} 0" in deck.splitlines()
+    assert "XOP vdd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 opamp" in deck
+    starts = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    assert "v(xop.rz1)=1" in starts and "v(xop.cz)=1" in starts
+    for net in ["vp", "vn"] + [f"rd{segment}" for segment in range(1, design.trim.rd_segments)]:
+        assert f"v(xop.{net})=0.65" in starts
+    assert "{" not in deck.replace("{vdd}", "")
+
+
+# ---------------------------------------------------------------------------
+# Node capacitance against an AC injection
+# ---------------------------------------------------------------------------
+# Every node but the one driven is held at its follower voltage by a source,
+# so the injected current reads the node's whole capacitance. Each bit's aux
+# devices drain into DA (A side) and X1 (B side).
+INJECTION = {
+    "X1": {"m2": ("x1", "inp", "tail", "vdd"), "m4": ("x1", "da", "0", "0"),
+           "m6": ("out", "x1", "0", "0")},
+    "DA": {"m1": ("da", "inp", "tail", "vdd"), "m3": ("da", "da", "0", "0"),
+           "m4": ("x1", "da", "0", "0")},
+}
+TRIM_SIDE = {"X1": ("gb", "XTB"), "DA": ("ga", "XTA")}
+
+
+def injection_deck(design, node, voltages, trim=True):
+    lines = [f"VDD vdd 0 {TT.vdd:g}", "VINP inp 0 1.2", f"VOUT out 0 {voltages['out']:.6g}"]
+    held = NODE_VOLTAGES + (TRIM_VOLTAGES if trim else ())
+    for name in held:
+        ac = " ac 1" if name == node.lower() else ""
+        lines.append(f"V{name.upper()} {name} 0 dc {voltages[name]:.6g}{ac}")
+    for name, nets in INJECTION[node].items():
+        device = design.devices[name]
+        for unit in range(1, device.units + 1):
+            lines.append(f"X{name.upper()}_{unit} {' '.join(nets)} {device.model} "
+                         f"w={device.w:g}u l={device.l:g}u ng={device.ng}")
+    if trim:
+        gate, prefix = TRIM_SIDE[node]
+        aux = design.trim.aux
+        for bit, weight in enumerate(design.trim.weights):
+            for unit in range(1, weight + 1):
+                lines.append(f"{prefix}{bit}_{unit} {node.lower()} {gate}{bit} s{bit} vdd "
+                             f"{aux.model} w={aux.w:g}u l={aux.l:g}u ng={aux.ng}")
+    lines += [".control", "ac lin 1 1meg 1meg",
+              f"let c_f = imag(-i(v{node.lower()})) / (2 * pi * 1meg)", "print c_f", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def injected(design, node, operating, folder, trim=True):
+    voltages = {name: operating[f"v_{name}"] for name in NODE_VOLTAGES + TRIM_VOLTAGES + ("out",)}
+    text = injection_deck(design, node, voltages, trim)
+    return spice.run(spice.deck(f"injection into {node}", text, TT), folder)["c_f"]
+
+
+@pytest.mark.parametrize("node", sorted(INJECTION))
+def test_node_capacitance_against_injection(node, operating, drive, tmp_path):
+    # measured at tt on the record of 2026-12-25: X1 405.3 fF in the model
+    # against 407.3 fF injected, DA 316.1 fF against 318.3 fF
+    design = opamp.load(RECORD)
+    values = sizing.bias(design, TT, sizing.VCM, sizing.VCM, drive)
+    assert sizing.node_capacitance(values, node) == pytest.approx(
+        injected(design, node, operating, tmp_path / "injection"), rel=0.03)
+
+
+@pytest.mark.parametrize("node", sorted(INJECTION))
+def test_trim_drains_against_injection(node, operating, drive, tmp_path):
+    # the trim DAC's share of the node, with the DAC and without it: 60.0 fF in
+    # the model against 59.5 fF injected on X1 and on DA at tt (record of
+    # 2026-12-25)
+    design = opamp.load(RECORD)
+    values = sizing.bias(design, TT, sizing.VCM, sizing.VCM, drive)
+    without = dict(values, dac=False)
+    model = sizing.node_capacitance(values, node) - sizing.node_capacitance(without, node)
+    simulated = (injected(design, node, operating, tmp_path / "with")
+                 - injected(design, node, operating, tmp_path / "without", trim=False))
+    assert model == pytest.approx(simulated, rel=0.05)
+    assert model > 40e-15
+
+
+# ---------------------------------------------------------------------------
+# Loop model from its parts
+# ---------------------------------------------------------------------------
+def record_values(drive):
+    return sizing.bias(opamp.load(RECORD), TT, sizing.VCM, sizing.VCM, drive)
+
+
+def test_charge_matrix_rows_and_columns_sum_to_zero(drive):
+    matrix = sizing.charge_matrix(record_values(drive)["m6"])
+    assert np.allclose(matrix.sum(axis=0), 0, atol=1e-20)
+    assert np.allclose(matrix.sum(axis=1), 0, atol=1e-20)
+    assert matrix[1, 1] == record_values(drive)["m6"]["cgg"]
+
+
+@pytest.mark.parametrize("missing", ["cdg", "cgdol", "cjs", "gm"])
+def test_missing_small_signal_value_fails(missing, drive):
+    values = record_values(drive)
+    del values["m4"][missing]
+    with pytest.raises(SizingError, match=f"m4 has no {missing}"):
+        sizing.matrices(values, 1.5e-12, 1700)
+    with pytest.raises(SizingError, match=f"m4 has no {missing}"):
+        sizing.node_capacitance(values, "X1")
+
+
+def test_missing_device_fails(drive):
+    values = record_values(drive)
+    del values["m8"]
+    with pytest.raises(SizingError, match="no small-signal values of m8"):
+        sizing.device_matrices(values)
+
+
+def test_value_that_is_not_a_number_fails(drive):
+    values = record_values(drive)
+    values["m6"]["cgd"] = float("nan")
+    with pytest.raises(SizingError, match="m6: cgd is not a finite number"):
+        sizing.device_matrices(values)
+
+
+def test_unknown_node_fails(drive):
+    with pytest.raises(SizingError, match="node 'TAIL' is not in the loop model"):
+        sizing.node_capacitance(record_values(drive), "TAIL")
+
+
+def swapped(values, name, first, second):
+    changed = {key: dict(value) if isinstance(value, dict) else value
+               for key, value in values.items()}
+    changed[name][first], changed[name][second] = values[name][second], values[name][first]
+    return changed
+
+
+def test_driver_gate_drain_and_gate_source_swapped(drive):
+    # M6's gate is X1 on both orders, so C1 stays, but the gate-drain part
+    # couples X1 to OUT, so the loop moves.
+    values = record_values(drive)
+    assert values["m6"]["cgs"] > 10 * abs(values["m6"]["cgd"])
+    other = swapped(values, "m6", "cgs", "cgd")
+    assert sizing.node_capacitance(other, "X1") == pytest.approx(
+        sizing.node_capacitance(values, "X1"), rel=1e-12)
+    x1, out = sizing.NODES.index("X1"), sizing.NODES.index("OUT")
+    coupling = sizing.device_matrices(values)[1][x1, out]
+    moved = sizing.device_matrices(other)[1][x1, out]
+    assert moved - coupling == pytest.approx(values["m6"]["cgd"] - values["m6"]["cgs"], rel=1e-9)
+    pm = sizing.loop_figures(values, 1.5e-12, 1700)["pm_deg"]
+    assert abs(sizing.loop_figures(other, 1.5e-12, 1700)["pm_deg"] - pm) > 1
+
+
+def test_pair_overlaps_swapped(drive):
+    # M2's drain is X1 and its source the tail, so only its gate-drain
+    # overlap is on X1.
+    values = record_values(drive)
+    values["m2"]["cgsol"], values["m2"]["cgdol"] = 10e-15, 30e-15
+    other = swapped(values, "m2", "cgsol", "cgdol")
+    change = sizing.node_capacitance(other, "X1") - sizing.node_capacitance(values, "X1")
+    assert change == pytest.approx(-20e-15, rel=1e-9)
+    change = sizing.node_capacitance(other, "S") - sizing.node_capacitance(values, "S")
+    assert change == pytest.approx(20e-15, rel=1e-9)
+
+
+def test_drain_and_source_junctions_swapped(drive):
+    values = record_values(drive)
+    other = swapped(values, "m2", "cjd", "cjs")
+    change = sizing.node_capacitance(other, "X1") - sizing.node_capacitance(values, "X1")
+    assert change == pytest.approx(values["m2"]["cjs"] - values["m2"]["cjd"], rel=1e-9)
+    assert abs(change) > 2e-15
+
+
+def test_junctions_take_their_own_reverse_voltage(drive):
+    # M1's drain (DA, 2.4 V below VDD) is more reverse biased than its source
+    # (the tail, 1 V below), so it holds less per area.
+    design = opamp.load(RECORD)
+    values = record_values(drive)
+    junction = tables.load_junction("sg13_hv_pmos")
+    device = design.devices["m1"]
+    drain = junction.capacitance("tt", 27, TT.vdd - values["vda"], device.w, device.ng, "drain")
+    source = junction.capacitance("tt", 27, TT.vdd - values["vs"], device.w, device.ng, "source")
+    assert values["m1"]["cjd"] == pytest.approx(drain * device.units, rel=1e-12)
+    assert values["m1"]["cjs"] == pytest.approx(source * device.units, rel=1e-12)
+    assert values["m1"]["cjd"] < values["m1"]["cjs"]
+
+
+def test_tian_of_a_one_way_loop_is_its_gain():
+    # no current flows back through the break, so the ratio is -d/(1 - d)...
+    # with a = 0 and c = 0 the formula gives d/(1 - d)
+    assert sizing.tian(0, 0, 0, 0.25) == pytest.approx(0.25 / 0.75)
+
+
+def test_return_ratio_of_one_stage():
+    # INN drives a transconductor into OUT, loaded by g and C: T = gm/(g + sC)
+    gm, load, cap = 1e-3, 1e-5, 1e-12
+    g = np.array([[0.0, 0.0], [gm, load]])
+    c = np.array([[0.0, 0.0], [0.0, cap]])
+    frequencies = np.array([1.0, 1e6, 1e8])
+    ratio = sizing.return_ratio(g, c, frequencies, nodes=["INN", "OUT"])
+    wanted = gm / (load + 2j * math.pi * frequencies * cap)
+    assert np.allclose(ratio, wanted, rtol=1e-9)
+
+
+def test_return_ratio_sees_the_load_of_inn():
+    # a capacitance from INN to ground loads OUT through the probe
+    gm, load, cap = 1e-3, 1e-5, 1e-12
+    g = np.array([[0.0, 0.0], [gm, load]])
+    c = np.array([[cap, 0.0], [0.0, cap]])
+    ratio = sizing.return_ratio(g, c, np.array([1e6]), nodes=["INN", "OUT"])
+    assert ratio[0] == pytest.approx(gm / (load + 2j * math.pi * 1e6 * 2 * cap), rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Rz segment line
+# ---------------------------------------------------------------------------
+def test_segment_line_takes_the_end_terms(tmp_path):
+    line = sizing.segment_lines([TT], 8, 1, tmp_path)[sizing.passive_key(TT)]
+    unit_c, slope, ends = line
+    assert ends > 0 and slope > 0
+    drawn = sizing.passives([TT], 8, 1, 5.0, tmp_path / "drawn")[sizing.passive_key(TT)][1]
+    assert sizing._at_length(line, 5.0)[1] == pytest.approx(drawn, rel=0.002)
+    assert sizing._length_for(line, drawn) == pytest.approx(5.0, rel=0.002)
+
+
+@pytest.mark.parametrize("short, long_", [(900.0, 900.0), (1000.0, 900.0)])
+def test_segments_without_a_line_fail(short, long_, monkeypatch):
+    def fake(corners, side, rz_w, rz_l, work):
+        return {sizing.passive_key(corner): (1e-13, short if rz_l == sizing.RZ_SHORT_L else long_)
+                for corner in corners}
+    monkeypatch.setattr(sizing, "passives", fake)
+    with pytest.raises(SizingError, match="no resistance line"):
+        sizing.segment_lines([TT], 8, 1, "unused")

@@ -39,7 +39,10 @@ def operating_deck(device, vgs, vds, l_um):
                    f"XM1 d g top top {device} w={tables.W_UM:g}u l={l_um:g}u ng={tables.NG}"]
     probe = f"@n.xm1.n{device}"
     control = [".control", "op", f"let gm = {probe}[gm]", f"let ids = abs({probe}[ids])",
-               "print gm ids", ".endc"]
+               "print gm ids"]
+    for name in ("cgg",) + tables.CHARGES + tables.OVERLAPS:
+        control += [f"let {name} = {probe}[{name}]", f"print {name}"]
+    control.append(".endc")
     corner = spice.CORNERS["tt"].at(temp=27, res="typ", cap="typ")
     return spice.deck(f"{device} operating point", "\n".join(circuit + control), corner)
 
@@ -53,6 +56,12 @@ def test_lookup_matches_operating_point(device, tmp_path):
     assert point["gm_id"] == pytest.approx(12)
     assert gm_id == pytest.approx(point["gm_id"], rel=TOLERANCE)
     assert id_w == pytest.approx(point["id_w"], rel=TOLERANCE)
+
+    # cgd and cdd lie near zero in saturation, so each is held to a share of cgg
+    whole = result["cgg"] * 1e15 / tables.W_UM
+    for name in ("cgg",) + tables.CHARGES + tables.OVERLAPS:
+        found = result[name] * 1e15 / tables.W_UM
+        assert abs(found - point[f"{name}_w"]) <= TOLERANCE * whole, name
 
 
 # ---------------------------------------------------------------------------
@@ -193,7 +202,7 @@ def column_removed(lines):
     fields = lines[first].split("\t")
     del fields[7]
     lines[first] = "\t".join(fields)
-    return first, "11 columns, expected 12"
+    return first, f"{len(tables.COLUMNS) - 1} columns, expected {len(tables.COLUMNS)}"
 
 
 def column_removed_everywhere(lines):
@@ -290,9 +299,14 @@ def test_unknown_device_fails():
 # ---------------------------------------------------------------------------
 # Sweep files from ngspice
 # ---------------------------------------------------------------------------
+# gm, gds, cgg, vth, vdss, the intrinsic charges, overlaps and fringes
+OTHER_VALUES = ("1e-4  1e-6  1e-14  0.6  0.1  " + "  ".join(["1e-15"] * len(tables.CHARGES))
+                + "  2e-15  2e-15  1e-15  1e-15")
+
+
 def sweep_rows(ids):
-    return "\n".join(f" {vgs:.8e}  {current:.8e}  1e-4  1e-6  1e-14  0.6  0.1"
-                     for vgs, current in zip(tables.VGS, ids)) + "\n"
+    return "\n".join(f" {vgs:.8e}  {current:.8e}  {OTHER_VALUES}"
+                      for vgs, current in zip(tables.VGS, ids)) + "\n"
 
 
 def test_sweep_file_reads(tmp_path):
@@ -306,13 +320,19 @@ def test_sweep_file_reads(tmp_path):
     ("constant", "does not rise"),
     ("short", "is not the sweep"),
     ("garbled", "not a row of numbers"),
+    ("value_missing", f"{len(tables.OPERATING)} columns, expected {1 + len(tables.OPERATING)}"),
+    ("overlap_zero", "cgsol is not positive"),
+    ("fringe_negative", "lp_cfr is negative"),
 ])
 def test_bad_sweep_file_fails(case, message, tmp_path):
     rising = np.geomspace(1e-11, 1e-3, len(tables.VGS))
     text = {
-        "constant": sweep_rows(np.full(len(tables.VGS), 1e-3)),
-        "short":    sweep_rows(rising[:-1]),
-        "garbled":  sweep_rows(rising).replace("1e-4", "x", 1),
+        "constant":        sweep_rows(np.full(len(tables.VGS), 1e-3)),
+        "short":           sweep_rows(rising[:-1]),
+        "garbled":         sweep_rows(rising).replace("1e-4", "x", 1),
+        "value_missing":   sweep_rows(rising).replace("  2e-15  2e-15", "  2e-15"),
+        "overlap_zero":    sweep_rows(rising).replace("  2e-15  2e-15", "  0  2e-15", 1),
+        "fringe_negative": sweep_rows(rising).replace("  1e-15  1e-15\n", "  -1e-15  1e-15\n", 1),
     }[case]
     path = tmp_path / "sweep.txt"
     path.write_text(text)
@@ -321,8 +341,172 @@ def test_bad_sweep_file_fails(case, message, tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Junctions
+# ---------------------------------------------------------------------------
+def junction_deck(device, w_um, ng, vr):
+    """Drain reverse biased by vr, source and bulk together, gate off."""
+    if device == NMOS:
+        circuit = [f"VD d 0 dc {vr:g}", f"XM1 d 0 0 0 {device} w={w_um:g}u l=1u ng={ng}"]
+    else:
+        circuit = [f"VT top 0 dc {tables.VR_STOP:g}", f"VD top d dc {vr:g}",
+                   f"XM1 d top top top {device} w={w_um:g}u l=1u ng={ng}"]
+    probe = f"@n.xm1.n{device}"
+    control = [".control", "op", f"let cjd = {probe}[cjd]", f"let cjs = {probe}[cjs]",
+               "print cjd cjs", ".endc"]
+    corner = spice.CORNERS["ss"].at(res="typ", cap="typ")
+    return spice.deck(f"{device} junctions", "\n".join(circuit + control), corner)
+
+
+# sizes of the op-amp's units, odd and even finger counts, and one of four fingers
+@pytest.mark.parametrize("device, w_um, ng, vr", [
+    (NMOS, 11.04, 2, 1.2), (NMOS, 6.25, 1, 0.95), (PMOS, 6.8, 1, 2.35), (PMOS, 26, 2, 2.1),
+    (PMOS, 20, 4, 0.45),
+])
+def test_junction_lookup_matches_operating_point(device, w_um, ng, vr, tmp_path):
+    result = spice.run(junction_deck(device, w_um, ng, vr), tmp_path / "op")
+    junction = tables.load_junction(device, FOLDER)
+    assert junction.capacitance("ss", 125, vr, w_um, ng, "drain") == pytest.approx(
+        result["cjd"], rel=0.005)
+    assert junction.capacitance("ss", 125, 0, w_um, ng, "source") == pytest.approx(
+        result["cjs"], rel=0.005)
+
+
+def test_drain_and_source_differ_on_even_fingers():
+    # an even count shares the drain between fingers, so it is the smaller side
+    junction = tables.load_junction(NMOS, FOLDER)
+    drain = junction.capacitance("tt", 27, 1.0, 26, 2, "drain")
+    source = junction.capacitance("tt", 27, 1.0, 26, 2, "source")
+    assert drain < 0.7 * source
+    assert junction.capacitance("tt", 27, 1.0, 26, 1, "drain") == pytest.approx(
+        junction.capacitance("tt", 27, 1.0, 26, 1, "source"), rel=1e-12)
+
+
+def test_diffusion_of_the_kit_subcircuit():
+    assert tables.diffusion(10, 1) == pytest.approx((3.4, 20.68, 3.4, 20.68))
+    assert tables.diffusion(10, 2) == pytest.approx((1.9, 10.76, 3.4, 21.36))
+    assert tables.diffusion(15, 3) == pytest.approx((3.6, 21.44, 3.6, 21.44))
+    assert tables.diffusion(20, 4) == pytest.approx((3.8, 21.52, 5.3, 32.12))
+
+
+@pytest.mark.parametrize("w_um, ng", [(0, 1), (10, 0), (10, 1.5), (-2, 2)])
+def test_diffusion_of_no_device_fails(w_um, ng):
+    with pytest.raises(TableError, match="not a device's size"):
+        tables.diffusion(w_um, ng)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"vr": 3.61},       "vr 3.61 is outside the swept range 0..3.6 V"),
+    ({"vr": -0.01},      "vr -0.01 is outside the swept range 0..3.6 V"),
+    ({"temp": 126},      "temp 126 is outside the swept range"),
+    ({"process": "sf"},  "process 'sf' is not swept"),
+    ({"terminal": "gate"}, "terminal 'gate' is neither drain nor source"),
+])
+def test_junction_outside_its_range_fails(change, message):
+    point = dict({"process": "tt", "temp": 27, "vr": 1.0, "w_um": 10, "ng": 1,
+                  "terminal": "drain"}, **change)
+    with pytest.raises(TableError, match=re.escape(message)):
+        tables.load_junction(NMOS, FOLDER).capacitance(**point)
+
+
+def test_junction_at_the_sweep_ends_passes():
+    junction = tables.load_junction(PMOS, FOLDER)
+    ends = [junction.capacitance("ff", -40, vr, 10, 1, "drain") for vr in (0, 3.6)]
+    assert ends[0] > ends[1] > 0
+
+
+def junction_lines(device):
+    return gzip.decompress((FOLDER / tables.junction_name(device)).read_bytes()).decode().splitlines()
+
+
+def loss_negative(lines):
+    row = next(k for k, line in enumerate(lines) if line.startswith("# dw_um"))
+    lines[row] = "# dw_um -0.06"
+    return row, "dw_um '-0.06' is not a number of zero or more"
+
+
+def loss_missing(lines):
+    lines[:] = [line for line in lines if not line.startswith("# dw_um")]
+    return header_line(lines), "no '# dw_um' line"
+
+
+def junction_column_removed(lines):
+    first = header_line(lines) + 3
+    fields = lines[first].split("\t")
+    del fields[4]
+    lines[first] = "\t".join(fields)
+    return first, f"{len(tables.JUNCTION_COLUMNS) - 1} columns, expected {len(tables.JUNCTION_COLUMNS)}"
+
+
+def junction_row_missing(lines):
+    row = header_line(lines) + 50
+    del lines[row]
+    return row, "expected the row of process tt"
+
+
+JUNCTION_GARBLES = [loss_negative, loss_missing, junction_column_removed, junction_row_missing,
+                    other_kit, rows_cut]
+
+
+@pytest.mark.parametrize("garble", JUNCTION_GARBLES, ids=[garble.__name__ for garble in JUNCTION_GARBLES])
+def test_garbled_junction_table_fails(garble, tmp_path):
+    lines = junction_lines(NMOS)
+    row, message = garble(lines)
+    path = tmp_path / tables.junction_name(NMOS)
+    path.write_bytes(gzip.compress(("\n".join(lines) + "\n").encode(), mtime=0))
+    with pytest.raises(TableError, match=message) as error:
+        tables.load_junction(NMOS, tmp_path)
+    assert f"{path}:{row + 1}:" in str(error.value)
+
+
+def test_missing_junction_file_fails(tmp_path):
+    with pytest.raises(TableError, match=f"{tables.junction_name(NMOS)}: no table file"):
+        tables.load_junction(NMOS, tmp_path)
+
+
+def junction_sweep(bottom, weff=9.94e-6):
+    return "\n".join(f" {vr:.8e}  {value:.8e}  2e-16  1e-16  {width:.8e}"
+                      for vr, value, width in zip(tables.VR, bottom, weff)) + "\n"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rising", "does not fall along the reverse voltage sweep"),
+    ("width", "weff changes along the sweep"),
+    ("short", "is not the sweep 0..3.6 step 0.1 V"),
+    ("zero", "cjdbot is not positive"),
+    ("garbled", "not a row of numbers"),
+])
+def test_bad_junction_sweep_fails(case, message, tmp_path):
+    count = len(tables.VR)
+    falling = np.linspace(3e-15, 1e-15, count)
+    width = np.full(count, 9.94e-6)
+    text = {
+        "rising":  junction_sweep(falling[::-1], width),
+        "width":   junction_sweep(falling, np.linspace(9.94e-6, 9.95e-6, count)),
+        "short":   junction_sweep(falling[:-1], width),
+        "zero":    junction_sweep(np.concatenate([falling[:-1], [0.0]]), width),
+        "garbled": junction_sweep(falling, width).replace("2e-16", "x", 1),
+    }[case]
+    path = tmp_path / "junction.txt"
+    path.write_text(text)
+    with pytest.raises(TableError, match=re.escape(message) if case == "short" else message):
+        tables._read_junction(path)
+
+
+def test_junction_sweep_reads(tmp_path):
+    count = len(tables.VR)
+    path = tmp_path / "junction.txt"
+    path.write_text(junction_sweep(np.linspace(3e-15, 1e-15, count), np.full(count, 9.94e-6)))
+    parts = tables._read_junction(path)
+    assert tables._width_loss(parts) == pytest.approx(0.06)
+    figures = tables._junction_figures(parts)
+    assert figures["bottom_f_um2"][0] == pytest.approx(3.0 / 3.4)
+    assert figures["gate_f_um"][0] == pytest.approx(0.1 / 9.94)
+
+
+# ---------------------------------------------------------------------------
 # Rebuild
 # ---------------------------------------------------------------------------
+FILES = tuple(f"{device}.tsv.gz" for device in DEVICES) + tuple(map(tables.junction_name, DEVICES))
 GZIP_HEADER = bytes.fromhex("1f8b 0800 00000000 02 ff")
 TEXT        = b"# kit ihp-sg13g2\nprocess\ttemp\n" * 40
 
@@ -332,8 +516,8 @@ def test_gzip_header_is_fixed():
     assert data[:10] == GZIP_HEADER
     assert gzip.decompress(data) == TEXT
     assert data[10:] == gzip.compress(TEXT, compresslevel=9, mtime=0)[10:]
-    for device in DEVICES:
-        assert (FOLDER / f"{device}.tsv.gz").read_bytes()[:10] == GZIP_HEADER, device
+    for name in FILES:
+        assert (FOLDER / name).read_bytes()[:10] == GZIP_HEADER, name
 
 
 @pytest.mark.parametrize("os_byte", [3, 255])
@@ -354,6 +538,7 @@ def test_rebuild_gives_the_committed_bytes(tmp_path):
                "--out", str(tmp_path / "out"), "--work", str(tmp_path / "work")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    for device in DEVICES:
-        built = (tmp_path / "out" / f"{device}.tsv.gz").read_bytes()
-        assert built == (FOLDER / f"{device}.tsv.gz").read_bytes(), device
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == sorted(FILES)
+    for name in FILES:
+        built = (tmp_path / "out" / name).read_bytes()
+        assert built == (FOLDER / name).read_bytes(), name

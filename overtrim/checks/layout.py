@@ -301,6 +301,14 @@ def _pitch(group):
     return min(steps, default=None)
 
 
+def _dac_drains(design):
+    """Drains of the trim DAC's units on the bias gate: each bit's tail and the copy."""
+    trim = getattr(design, "trim", None)
+    if trim is None:
+        return set()
+    return {f"S{bit}" for bit in range(len(trim.weights))} | {"VP"}
+
+
 def check_bias(design, traced):
     cell, dbu = opamp.CELL, traced.dbu
     gate, rail, devices = _bias_devices(design)
@@ -312,7 +320,11 @@ def check_bias(design, traced):
         found = units(traced)
     except ExtractError as error:
         return untaken(str(error))
-    array = [unit for unit in found if unit.gate == gate]
+    # the trim DAC's tails and its bias copy share the gate in arrays of their
+    # own; they are told apart by their drains, which the record names
+    dac = _dac_drains(design)
+    array = [unit for unit in found if unit.gate == gate
+             and not set(unit.nets) & dac]
     if not array:
         return untaken(f"no unit with gate {gate}")
 

@@ -297,17 +297,53 @@ def compare(plan, resistors):
     return report
 
 
-def opamp_plan(design):
-    """The op-amp's rppd array: segments as its netlist joins them, dummies as drawn."""
-    schematic = read_text(opamp.netlist(design, "the op-amp record"), "op-amp netlist", opamp.CELL)
-    drawn = primitives.plan(opamp.primitive_record(design), "rz_array")
+def _drawn(design, cell, entry, prefix):
+    """A resistor array of the op-amp: segments as its netlist joins them, dummies as drawn."""
+    schematic = [resistor for resistor in read_text(opamp.netlist(design, "the op-amp record"),
+                                                    "op-amp netlist", opamp.CELL)
+                 if resistor.name.upper().startswith(prefix)]
+    drawn = primitives.plan({cell: entry}, cell)
     segments = drawn.segments()
     if len(schematic) != len(segments):
-        raise RecordError(f"{opamp.CELL}: the netlist has {len(schematic)} rppd, the rz array "
-                          f"draws {len(segments)} segments")
+        raise RecordError(f"{opamp.CELL}: the netlist has {len(schematic)} rppd named {prefix}, "
+                          f"the {cell} array draws {len(segments)} segments")
     ends = dict(zip(segments, (resistor.ends for resistor in schematic)))
     ends[DUMMY] = drawn.ends[DUMMY]
     return dataclasses.replace(drawn, cell=opamp.CELL, ends=ends)
+
+
+def opamp_plans(design):
+    """The op-amp's rppd arrays: Rz, and the trim DAC's drive resistor."""
+    rz = _drawn(design, "rz_array", opamp.primitive_record(design)["rz_array"], "XRZ")
+    trim = design.trim
+    rd = _drawn(design, "trim_rd", {"primitive": "rppd_array", "w": trim.rd_w, "l": trim.rd_l,
+                                    "segments": trim.rd_segments, "connection": "series"}, "XTRD")
+    return [rz, rd]
+
+
+def _owner(resistor, plans):
+    """The array a resistor belongs to: by its ends, or for a dummy by its size."""
+    for plan in plans:
+        joined = {net.upper() for slot in plan.segments() for net in plan.ends[slot]}
+        if set(resistor.ends) & joined:
+            return plan
+    return min(plans, key=lambda plan: abs(resistor.w - plan.w) + abs(resistor.l - plan.l))
+
+
+def compare_opamp(plans, resistors):
+    """Each array of the op-amp against the resistors that belong to it, in one report."""
+    owned = {id(plan): [] for plan in plans}
+    for resistor in resistors:
+        owned[id(_owner(resistor, plans))].append(resistor)
+    report = Report(opamp.CELL, len(resistors))
+    worst = []
+    for plan in plans:
+        part = compare(plan, owned[id(plan)])
+        report.failures.extend(part.failures)
+        if part.worst is not None:
+            worst.append(part.worst)
+    report.worst = max(worst, key=lambda item: abs(item.percent), default=None)
+    return report
 
 
 def check(design, netlist):
@@ -319,7 +355,7 @@ def check(design, netlist):
     if cell != opamp.CELL:
         raise RecordError(f"{path}: cell {cell} is checked against an op-amp record, which "
                           f"describes cell {opamp.CELL} alone")
-    return compare(opamp_plan(design), read_netlist(path, cell))
+    return compare_opamp(opamp_plans(design), read_netlist(path, cell))
 
 
 # ---------------------------------------------------------------------------

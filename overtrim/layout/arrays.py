@@ -38,10 +38,26 @@ class Track:
         self.y = y
 
 
+def track_slots(nets, spaced=()):
+    """Track slot of each net, counted from the unit; a spaced net keeps an empty slot each side.
+
+    An empty slot on each side of a high-impedance net, such as the first
+    stage's output, takes its neighbours from 0.5 um to 1.5 um away and so
+    lowers the coupling that sets the net's wiring capacitance.
+    """
+    slots, slot = [], 0
+    for index, net in enumerate(nets):
+        if net in spaced and index > 0:
+            slot += 1
+        slots.append(slot)
+        slot += 2 if net in spaced else 1
+    return slots
+
+
 class Row:
     """One row of units in its own frame: gates up, channel down."""
 
-    def __init__(self, kit, plan, index, slots, pitch):
+    def __init__(self, kit, plan, index, slots, pitch, spaced=()):
         self.kit = kit
         self.plan = plan
         self.cell = kit.layout.create_cell(f"{plan.cell}_row{index}")
@@ -57,9 +73,10 @@ class Row:
         self.channel_nets = (list(dict.fromkeys(nets["d"] for nets in used))
                              + list(dict.fromkeys(nets["s"] for nets in used)))
         self.gate_tracks = [Track(net, self.height + FIRST_TRACK + k * TRACK_PITCH)
-                            for k, net in enumerate(self.gate_nets)]
+                            for k, net in zip(track_slots(self.gate_nets, spaced), self.gate_nets)]
         self.channel_tracks = [Track(net, -FIRST_TRACK - k * TRACK_PITCH)
-                               for k, net in enumerate(self.channel_nets)]
+                               for k, net in zip(track_slots(self.channel_nets, spaced),
+                                                 self.channel_nets)]
         self.dummy_bars = []
         self.devices = []
 
@@ -147,12 +164,13 @@ class Block:
         self.rail = rail
 
 
-def draw(layout, plan, ring=True):
+def draw(layout, plan, ring=True, spaced=()):
     """Draw the array in its own guard ring with pins, or bare for an assembly.
 
     A bare array (ring=False) takes tap strips as spines where the ring's
     sides would be, draws no well, oxide or pins, straps every net on Metal3
-    at both sides, and returns a Block.
+    at its left side, and returns a Block. The nets in spaced get an empty
+    track slot on each side of their tracks and straps.
     """
     kit = Kit(layout)
     top = layout.create_cell(plan.cell)
@@ -160,7 +178,7 @@ def draw(layout, plan, ring=True):
 
     pcell = PCELLS[plan.kind]
     pitch = snap(kit.activ_width(pcell, plan.finger_w, plan.l, plan.ng) + UNIT_GAP)
-    rows = [Row(kit, plan, index, slots, pitch) for index, slots in enumerate(plan.rows)]
+    rows = [Row(kit, plan, index, slots, pitch, spaced) for index, slots in enumerate(plan.rows)]
     for row in rows:
         row.draw()
 
@@ -210,8 +228,11 @@ def draw(layout, plan, ring=True):
     else:
         strapped = [net for net in tracks if net != plan.rail]
     width = len(rows[0].slots) * pitch - UNIT_GAP
-    zone = STRAP_INSET + len(strapped) * STRAP_PITCH
-    left_edge, right_edge = -zone, width + zone
+    # a bare array straps its nets on the left side only, as the assembly
+    # drops every net from one side anyway
+    strap_slots = track_slots(strapped, spaced)
+    zone = STRAP_INSET + ((strap_slots[-1] + 1) if strapped else 0) * STRAP_PITCH
+    left_edge, right_edge = -zone, width + (zone if ring else STRAP_INSET)
     inner = (snap(left_edge - RING_MARGIN), snap(min(lows) - RING_MARGIN),
              snap(right_edge + RING_MARGIN), snap(max(highs) + RING_MARGIN))
     tie = "nwell" if plan.kind == "pmos" else "substrate"
@@ -223,9 +244,14 @@ def draw(layout, plan, ring=True):
     else:
         ring_left = snap(inner[0] - rings.RING_WIDTH / 2, 0.005)
         ring_right = snap(inner[2] + rings.RING_WIDTH / 2, 0.005)
+        # spines and end strips close a tap frame around the bare array, so that
+        # every unit keeps a tie within reach (LU.a) wherever the assembly puts it
         for x in (ring_left, ring_right):
             rings.tap_strip(router, tie, (x - rings.RING_WIDTH / 2, inner[1],
                                           x + rings.RING_WIDTH / 2, inner[3]))
+        for y in (inner[1] - rings.RING_WIDTH, inner[3]):
+            rings.tap_strip(router, tie, (ring_left - rings.RING_WIDTH / 2, y,
+                                          ring_right + rings.RING_WIDTH / 2, y + rings.RING_WIDTH))
     for y in taps:
         rings.tap_strip(router, tie, (ring_left + rings.RING_WIDTH / 2, y - TAP_WIDTH / 2,
                                       ring_right - rings.RING_WIDTH / 2, y + TAP_WIDTH / 2))
@@ -243,9 +269,12 @@ def draw(layout, plan, ring=True):
                 router.box("Metal2", left_edge, y - TRACK_WIDTH / 2, right_edge, y + TRACK_WIDTH / 2)
 
     straps = {}
-    for k, net in enumerate(strapped):
+    for k, net in zip(strap_slots, strapped):
         ys = sorted(tracks[net])
-        for x in (-STRAP_INSET - (k + 0.5) * STRAP_PITCH, width + STRAP_INSET + (k + 0.5) * STRAP_PITCH):
+        sides = [-STRAP_INSET - (k + 0.5) * STRAP_PITCH]
+        if ring:
+            sides.append(width + STRAP_INSET + (k + 0.5) * STRAP_PITCH)
+        for x in sides:
             x = snap(x, 0.005)
             router.path("Metal3", [(x, ys[0]), (x, ys[-1])], STRAP_WIDTH)
             for y in ys:

@@ -10,6 +10,7 @@ from overtrim.layout.kit import TGO_MARGIN, Kit, snap, um
 from overtrim.layout.route import Router
 from overtrim.primitives import DUMMY, Plan
 
+
 # ---------------------------------------------------------------------------
 # Floor plan, um
 # ---------------------------------------------------------------------------
@@ -17,11 +18,16 @@ BLOCK_GAP     = 1.00
 RING_MARGIN   = 0.80
 RING_SPACE    = 3.00
 CHANNEL_SPACE = 1.00
-TRUNK_WIDTH   = 0.50
-TRUNK_PITCH   = 1.00
+TRUNK_WIDTH   = 0.40
+TRUNK_PITCH   = 0.80
 STUB_WIDTH    = 0.50
 STUB_SPACE    = 0.40
 PIN_LENGTH    = 2.00
+TRIM_PAIR_ROWS   = 4
+TRIM_TAIL_ROWS   = 4
+TRIM_SWITCH_ROWS = 2
+OFFSET_STEP   = 0.25
+OFFSET_STEPS  = 200
 
 # Nets of each primitive's ports in the op-amp
 PAIR_NETS   = {"DA": "DA", "DB": "X1", "GA": "INN", "GB": "INP", "S": "TAIL"}
@@ -30,9 +36,20 @@ LOAD_NETS   = {"D0": "DA", "D1": "X1"}
 DRIVER_NETS = {"OUT": "OUT", "X1": "X1"}
 CC_NETS     = {"T0": "CZ", "T1": "CZ", "B": "OUT"}
 
-# Trunks across the channel, from the upper row down
-TRUNKS     = ["IBIAS", "TAIL", "INN", "INP", "DA", "X1", "CZ", "OUT", "VSS"]
-PINNED     = ["IBIAS", "INN", "INP", "OUT"]
+# Arrays of the two rows besides the op-amp's own, left to right
+ARRAYS      = ["mirror_p", "pair_p", "trim_pairs", "trim_tails", "trim_inv_p",
+               "mirror_n", "driver_n", "trim_switches", "trim_inv_n", "trim_diode"]
+UPPER_TRIM  = ["trim_pairs", "trim_tails", "trim_inv_p"]
+LOWER_TRIM  = ["trim_diode", "trim_inv_n", "trim_switches"]
+
+# Trunks across the channel, from the upper row down; the DAC's nets follow
+TRUNKS     = ["IBIAS", "TAIL", "INN", "INP", "DA", "X1", "CZ", "OUT"]
+TRIM_PINS  = [f"TRIM{bit}" for bit in range(5)]
+PINNED     = ["IBIAS", "INN", "INP", "OUT"] + TRIM_PINS
+
+# The first stage's output sets the non-dominant pole, so its tracks, straps
+# and trunk keep an empty slot on each side (arrays.track_slots)
+SPACED     = ("X1",)
 
 
 class LayoutError(RuntimeError):
@@ -53,7 +70,83 @@ def plans(design):
     found["driver_n"] = Plan("driver_n", "device_array", "nmos", round(m6.w / m6.ng, 6), m6.l,
                              m6.ng, ["OUT", "X1", rail], nets,
                              [[DUMMY] + ["M6"] * m6.units + [DUMMY]])
+    found.update(trim_plans(design.trim))
     return found
+
+
+def _array(cell, unit, devices, rows):
+    """Plan of an array of one unit size; devices maps a name to (nets, count).
+
+    Units are folded into rows about the centre, fillers at the row ends.
+    """
+    rail = primitives.RAILS[unit.kind]
+    names = list(devices)
+    nets = {name: dict(zip("dgsb", devices[name][0] + (rail,))) for name in names}
+    nets[DUMMY] = {"d": rail, "g": rail, "s": rail, "b": rail}
+    grid = primitives.fold([devices[name][1] for name in names], rows)
+    slots = [[DUMMY if k is None else names[k] for k in row] for row in grid]
+    return Plan(cell, "device_array", unit.kind, round(unit.w / unit.ng, 6), unit.l, unit.ng,
+                [], nets, [[DUMMY] + row + [DUMMY] for row in slots])
+
+
+def _pairs(cell, unit, weights, rows):
+    """Plan of the DAC's unit pairs: bit k's pairs folded as units, each drawn A B or B A."""
+    rail = primitives.RAILS[unit.kind]
+    nets = {DUMMY: {"d": rail, "g": rail, "s": rail, "b": rail}}
+    for bit in range(len(weights)):
+        nets[f"A{bit}"] = {"d": "DA", "g": f"GA{bit}", "s": f"S{bit}", "b": rail}
+        nets[f"B{bit}"] = {"d": "X1", "g": f"GB{bit}", "s": f"S{bit}", "b": rail}
+    grid = primitives.fold(list(weights), rows)
+    slots = []
+    for row_index, row in enumerate(grid):
+        slots_row = []
+        for column, bit in enumerate(row):
+            if bit is None:
+                slots_row += [DUMMY, DUMMY]
+            elif (column + row_index) % 2:
+                slots_row += [f"B{bit}", f"A{bit}"]
+            else:
+                slots_row += [f"A{bit}", f"B{bit}"]
+        slots.append([DUMMY] + slots_row + [DUMMY])
+    return Plan(cell, "device_array", unit.kind, round(unit.w / unit.ng, 6), unit.l, unit.ng,
+                [], nets, slots)
+
+
+def trim_plans(trim):
+    """Arrays of the trim DAC: unit pairs, tails and copy, inverters, switches, diode, drive."""
+    bits = range(len(trim.weights))
+    found = {
+        "trim_pairs": _pairs("trim_pairs", trim.aux, trim.weights, TRIM_PAIR_ROWS),
+        "trim_tails": _array("trim_tails", trim.tail, {
+            **{f"T{bit}": ((f"S{bit}", "IBIAS", "VDD"), trim.weights[bit]) for bit in bits},
+            "COPY": (("VP", "IBIAS", "VDD"), trim.copy.units)}, TRIM_TAIL_ROWS),
+        "trim_inv_p": _array("trim_inv_p", trim.inv_p, {
+            f"IP{bit}": ((f"TRIMB{bit}", f"TRIM{bit}", "VDD"), 1) for bit in bits}, 1),
+        "trim_inv_n": _array("trim_inv_n", trim.inv_n, {
+            f"IN{bit}": ((f"TRIMB{bit}", f"TRIM{bit}", "VSS"), 1) for bit in bits}, 1),
+        "trim_diode": _array("trim_diode", trim.diode, {"D": (("VN", "VN", "VSS"), trim.diode.units)}, 1),
+    }
+    # the netlist's steering: TRIM<k> high puts GA<k> on HIGH_A and GB<k> on HIGH_B
+    other = {"VP": "VN", "VN": "VP"}
+    switches = {}
+    for bit in bits:
+        switches[f"SAH{bit}"] = ((f"GA{bit}", f"TRIM{bit}", opamp.HIGH_A), 1)
+        switches[f"SAL{bit}"] = ((f"GA{bit}", f"TRIMB{bit}", other[opamp.HIGH_A]), 1)
+        switches[f"SBH{bit}"] = ((f"GB{bit}", f"TRIM{bit}", opamp.HIGH_B), 1)
+        switches[f"SBL{bit}"] = ((f"GB{bit}", f"TRIMB{bit}", other[opamp.HIGH_B]), 1)
+    found["trim_switches"] = _array("trim_switches", trim.switch, switches, TRIM_SWITCH_ROWS)
+    found["trim_rd"] = primitives.rppd_array("trim_rd", {
+        "primitive": "rppd_array", "w": trim.rd_w, "l": trim.rd_l,
+        "segments": trim.rd_segments, "connection": "series"})
+    return found
+
+
+def drive_nets(segments):
+    """Nets of the drive resistor's ports: VP, the inner joins, then VN."""
+    nets = {"R0": "VP", f"R{segments}": "VN"}
+    for k in range(1, segments):
+        nets[f"R{k}"] = f"RD{k}"
+    return nets
 
 
 def rz_nets(segments):
@@ -70,11 +163,14 @@ def rz_nets(segments):
 class Placed:
     """A block's cell placed in the top cell; maps its um into the top cell's."""
 
-    def __init__(self, top, cell, dx, dy, flip=False):
+    def __init__(self, cell, dx, dy, flip=False):
+        self.cell = cell
         self.dx, self.dy, self.flip = snap(dx), snap(dy), flip
         rotation = db.Trans.M0 if flip else db.Trans.R0
         self.trans = db.Trans(rotation, db.Vector(um(self.dx), um(self.dy)))
-        top.insert(db.CellInstArray(cell.cell_index(), self.trans))
+
+    def insert(self, top):
+        top.insert(db.CellInstArray(self.cell.cell_index(), self.trans))
 
     def x(self, x):
         return snap(x + self.dx, 0.005)
@@ -86,6 +182,20 @@ class Placed:
         x0, y0, x1, y1 = box
         low, high = sorted((self.y(y0), self.y(y1)))
         return (self.x(x0), low, self.x(x1), high)
+
+
+class Row:
+    """A ring's arrays as placed, before anything is drawn."""
+
+    def __init__(self, kind):
+        self.kind = kind
+        self.placed = []
+        self.stubs = []
+        self.extra = []
+        self.vias = []
+        self.labels = []
+        self.inner = self.outer = None
+        self.right = None
 
 
 class Stub:
@@ -111,107 +221,163 @@ class Assembly:
         self.plans = plans(design)
         self.stubs = []
 
+    # -----------------------------------------------------------------------
+    # Rows, worked out first and drawn once the channel is settled
+    # -----------------------------------------------------------------------
     def ring_row(self, kind, blocks, left, edge, upper):
         """Bare arrays left to right in one ring; edge is the ring's inner side at the channel."""
-        placed = []
+        row = Row(kind)
         x = left
         for block, nets in blocks:
             inner = block.inner
             dx = x + rings.RING_WIDTH - inner[0]
-            if upper:
-                dy = edge + RING_MARGIN - inner[1]
-            else:
-                dy = edge - RING_MARGIN - inner[3]
-            where = Placed(self.top, block.cell, dx, dy)
-            placed.append((block, nets, where))
+            # the array's own tap frame lies one ring width outside its inner box
+            margin = RING_MARGIN + rings.RING_WIDTH
+            dy = edge + margin - inner[1] if upper else edge - margin - inner[3]
+            where = Placed(block.cell, dx, dy)
+            row.placed.append((block, nets, where))
             x = where.x(inner[2]) + rings.RING_WIDTH + BLOCK_GAP
 
-        lows = [where.y(block.inner[1]) for block, _, where in placed]
-        highs = [where.y(block.inner[3]) for block, _, where in placed]
-        right = max(where.x(block.inner[2]) for block, _, where in placed) + rings.RING_WIDTH
-        inner = (snap(left - RING_MARGIN), snap(min(lows) - RING_MARGIN),
-                 snap(right + RING_MARGIN), snap(max(highs) + RING_MARGIN))
-        ring = rings.guard_ring(self.router, kind, inner)
-
-        # spines from ring side to ring side
-        for block, nets, where in placed:
-            for spine in block.spines:
-                centre = where.x(spine)
-                self.router.box("Metal1", centre - rings.RING_WIDTH / 2, inner[1],
-                                centre + rings.RING_WIDTH / 2, inner[3])
-        self.router.box("ThickGateOx", ring.outer[0] - TGO_MARGIN, ring.outer[1] - TGO_MARGIN,
-                        ring.outer[2] + TGO_MARGIN, ring.outer[3] + TGO_MARGIN)
+        lows = [where.y(block.inner[1]) for block, _, where in row.placed]
+        highs = [where.y(block.inner[3]) for block, _, where in row.placed]
+        right = max(where.x(block.inner[2]) for block, _, where in row.placed) + rings.RING_WIDTH
+        margin = RING_MARGIN + rings.RING_WIDTH
+        row.inner = (snap(left - RING_MARGIN), snap(min(lows) - margin),
+                     snap(right + RING_MARGIN), snap(max(highs) + margin))
+        width = rings.RING_WIDTH
+        row.outer = (row.inner[0] - width, row.inner[1] - width,
+                     row.inner[2] + width, row.inner[3] + width)
 
         # straps drop to the channel from one side of their block
-        for block, nets, where in placed:
+        for block, nets, where in row.placed:
             for port, sides in block.straps.items():
                 ends = []
                 for x, ys in sides:
                     y = where.y(min(ys)) if upper else where.y(max(ys))
                     ends.append((where.x(x), y))
-                self.stubs.append(Stub(nets[port], ends[0][0], ends[0][1], ends))
+                row.stubs.append(Stub(nets[port], ends[0][0], ends[0][1], ends))
+        return row
+
+    def draw_row(self, row):
+        for _, _, where in row.placed:
+            where.insert(self.top)
+        ring = rings.guard_ring(self.router, row.kind, row.inner)
+        for block, _, where in row.placed:
+            for spine in block.spines:
+                centre = where.x(spine)
+                self.router.box("Metal1", centre - rings.RING_WIDTH / 2, row.inner[1],
+                                centre + rings.RING_WIDTH / 2, row.inner[3])
+        self.router.box("ThickGateOx", ring.outer[0] - TGO_MARGIN, ring.outer[1] - TGO_MARGIN,
+                        ring.outer[2] + TGO_MARGIN, ring.outer[3] + TGO_MARGIN)
         return ring
+
+    def lower_band(self, blocks, left, edge, passives):
+        """The lower ring, then Rz, the drive resistor and Cc, turned to face the channel."""
+        row = self.ring_row("substrate", blocks, left, edge, upper=False)
+        row.stubs.append(Stub("VSS", row.outer[2] - rings.RING_WIDTH / 2,
+                              row.outer[3] - rings.RING_WIDTH / 2))
+        x = row.outer[2] + RING_SPACE
+        for cell, names in passives[:2]:
+            box = cell.ring.outer
+            where = Placed(cell, x - box[0], row.outer[3] + box[1], flip=True)
+            row.extra.append(where)
+            for port, head in cell.terminals.items():
+                net = names.get(port)
+                if net is None:
+                    raise LayoutError(f"{cell.name} port {port} has no net in the op-amp")
+                x0, y0, x1, y1 = where.box(head)
+                centre = (snap((x0 + x1) / 2, 0.005), snap((y0 + y1) / 2, 0.005))
+                if net.startswith(("RZ", "RD")):
+                    row.labels.append(("Metal1", net) + centre)
+                    continue
+                row.vias.append(centre + ("Metal1", "Metal3"))
+                row.stubs.append(Stub(net, *centre))
+            row.stubs.append(Stub("VSS", where.x(cell.ring.side_centre("left")),
+                                  where.y(cell.ring.side_centre("bottom"))))
+            x = where.x(box[2]) + RING_SPACE
+
+        cc, names = passives[2]
+        ring = cc.ring
+        where = Placed(cc, x - ring.outer[0], row.outer[3] + ring.outer[1], flip=True)
+        row.extra.append(where)
+        for port, (x, low, _) in cc.terminals.items():
+            metal = "TopMetal1" if port != "B" else "Metal5"
+            row.vias.append((where.x(x), where.y(low), "Metal3", metal))
+            row.stubs.append(Stub(names[port], where.x(x), where.y(low)))
+        row.stubs.append(Stub("VSS", where.x(ring.side_centre("left")),
+                              where.y(ring.side_centre("bottom"))))
+        row.right = where.x(ring.outer[2])
+        return row
 
     def draw(self):
         layout = self.layout
+        # a primitive's ports carry the op-amp's nets, so its spaced tracks are
+        # the ports on SPACED nets
+        port_nets = {"mirror_p": BIAS_NETS, "pair_p": PAIR_NETS, "mirror_n": LOAD_NETS,
+                     "driver_n": DRIVER_NETS}
         blocks = {}
-        for name in ("mirror_p", "pair_p", "mirror_n", "driver_n"):
-            blocks[name] = arrays.draw(layout, self.plans[name], ring=False)
+        for name in ARRAYS:
+            names = port_nets.get(name, {})
+            spaced = [port for port, net in names.items() if net in SPACED] or list(SPACED)
+            blocks[name] = arrays.draw(layout, self.plans[name], ring=False, spaced=spaced)
         cc = passives.draw_cmim(layout, self.plans["cc_array"], pins=False)
         rz = passives.draw_rppd(layout, self.plans["rz_array"], pins=False)
-        self._rename(blocks, cc, rz)
+        rd = passives.draw_rppd(layout, self.plans["trim_rd"], pins=False)
+        for name, block in blocks.items():
+            block.cell.name = f"opamp_{name}"
+        cc.name, rz.name, rd.name = "opamp_cc", "opamp_rz", "opamp_trim_rd"
 
-        # upper row: bias mirror and input pair in one n-well ring
-        upper = self.ring_row("nwell", [(blocks["mirror_p"], BIAS_NETS),
-                                        (blocks["pair_p"], PAIR_NETS)],
-                              left=0.0, edge=0.0, upper=True)
+        def own(name):
+            return {port: port for port in blocks[name].straps}
 
-        # Miller capacitor to its right, bottoms level
-        cc_ring = cc.ring
-        cc_left = upper.outer[2] + rings.NWELL_OUTSET + RING_SPACE
-        cc_at = Placed(self.top, cc, cc_left - cc_ring.outer[0],
-                       upper.outer[1] - cc_ring.outer[1])
-        for port, (x, low, high) in cc.terminals.items():
-            metal = "TopMetal1" if port != "B" else "Metal5"
-            self.router.via(cc_at.x(x), cc_at.y(low), "Metal3", metal)
-            self.stubs.append(Stub(CC_NETS[port], cc_at.x(x), cc_at.y(low)))
-        self.stubs.append(Stub("VSS", cc_at.x(cc_ring.side_centre("left")),
-                               cc_at.y(cc_ring.side_centre("bottom"))))
+        upper_blocks = [(blocks["mirror_p"], BIAS_NETS), (blocks["pair_p"], PAIR_NETS)]
+        upper_blocks += [(blocks[name], own(name)) for name in UPPER_TRIM]
+        # the DAC's NMOS first, so that the load mirror and M6 sit under the pair
+        # and the wires of DA and X1 stay short
+        lower_blocks = [(blocks[name], own(name)) for name in LOWER_TRIM]
+        lower_blocks += [(blocks["mirror_n"], LOAD_NETS), (blocks["driver_n"], DRIVER_NETS)]
+        around = [(rz, rz_nets(len(self.plans["rz_array"].segments()))),
+                  (rd, drive_nets(len(self.plans["trim_rd"].segments()))),
+                  (cc, CC_NETS)]
 
-        # channel
+        # channel, one trunk for each net that leaves a block
+        upper = self.ring_row("nwell", upper_blocks, 0.0, 0.0, upper=True)
+        nets = [stub.net for stub in upper.stubs] + ["VSS"]
+        for block, names in lower_blocks:
+            nets += [names[port] for port in block.straps]
+        inner = set()
+        for _, names in around:
+            nets += list(names.values())
+            inner |= {net for net in names.values() if net.startswith(("RZ", "RD"))}
+        trunks = [net for net in TRUNKS if net in nets]
+        trunks += [net for net in dict.fromkeys(nets) if net not in trunks and net not in inner]
         channel_top = upper.outer[1] - rings.NWELL_OUTSET - CHANNEL_SPACE
+        slots = arrays.track_slots(trunks, SPACED)
         trunk_y = {net: snap(channel_top - TRUNK_WIDTH / 2 - k * TRUNK_PITCH, 0.005)
-                   for k, net in enumerate(TRUNKS)}
-        channel_bottom = snap(channel_top - len(TRUNKS) * TRUNK_PITCH - CHANNEL_SPACE)
+                   for k, net in zip(slots, trunks)}
+        edge = snap(channel_top - (slots[-1] + 1) * TRUNK_PITCH - CHANNEL_SPACE - rings.RING_WIDTH)
 
-        # lower row: load mirror and driver in one substrate ring, then Rz,
-        # ending under the capacitor's left side
-        rz_box = rz.ring.outer
-        widths = sum(blocks[name].inner[2] - blocks[name].inner[0] + 2 * rings.RING_WIDTH
-                     for name in ("mirror_n", "driver_n")) + BLOCK_GAP
-        lower_left = snap(cc_left - RING_SPACE - widths - RING_MARGIN - rings.RING_WIDTH)
-        lower = self.ring_row("substrate", [(blocks["mirror_n"], LOAD_NETS),
-                                            (blocks["driver_n"], DRIVER_NETS)],
-                              left=lower_left, edge=channel_bottom - rings.RING_WIDTH, upper=False)
-        self.stubs.append(Stub("VSS", lower.side_centre("right"), lower.side_centre("top")))
+        # the lower band slides sideways until no drop of it meets one of the upper row
+        for step in range(OFFSET_STEPS):
+            upper = self.ring_row("nwell", upper_blocks, 0.0, 0.0, upper=True)
+            lower = self.lower_band(lower_blocks, step * OFFSET_STEP, edge, around)
+            self.stubs = upper.stubs + lower.stubs
+            try:
+                self._choose_sides(trunk_y)
+                break
+            except LayoutError as error:
+                clash = error
+        else:
+            raise clash
 
-        # Rz beside the driver's gate, flipped so that its ends face the channel
-        rz_at = Placed(self.top, rz, lower.outer[2] + RING_SPACE - rz_box[0],
-                       lower.outer[3] + rz_box[1], flip=True)
-        nets = rz_nets(len(self.plans["rz_array"].segments()))
-        for port, head in rz.terminals.items():
-            net = nets.get(port)
-            if net is None:
-                raise LayoutError(f"Rz port {port} has no net in the op-amp")
-            x0, y0, x1, y1 = rz_at.box(head)
-            x, y = snap((x0 + x1) / 2, 0.005), snap((y0 + y1) / 2, 0.005)
-            if net.startswith("RZ"):
-                self.router.label("Metal1", net, x, y)
-                continue
-            self.router.via(x, y, "Metal1", "Metal3")
-            self.stubs.append(Stub(net, x, y))
-        self.stubs.append(Stub("VSS", rz_at.x(rz.ring.side_centre("left")),
-                               rz_at.y(rz.ring.side_centre("bottom"))))
+        self.draw_row(upper)
+        self.draw_row(lower)
+        for where in lower.extra:
+            where.insert(self.top)
+        for x, y, low, high in lower.vias:
+            self.router.via(x, y, low, high)
+        for metal, net, x, y in lower.labels:
+            self.router.label(metal, net, x, y)
 
         # substrate rings join the VSS trunk through stacks at their corners
         for stub in self.stubs:
@@ -226,7 +392,6 @@ class Assembly:
     # Channel routing
     # -----------------------------------------------------------------------
     def _route(self, trunk_y):
-        self._choose_sides(trunk_y)
         spans = {}
         for stub in self.stubs:
             if stub.net not in trunk_y:
@@ -303,14 +468,6 @@ class Assembly:
                         upper.inner[0], upper.inner[1] + PIN_LENGTH)
         self.router.pin("Metal1", "VSS", lower.outer[0], lower.inner[1],
                         lower.inner[0], lower.inner[1] + PIN_LENGTH)
-
-    def _rename(self, blocks, cc, rz):
-        names = {"mirror_p": "opamp_bias", "pair_p": "opamp_pair", "mirror_n": "opamp_load",
-                 "driver_n": "opamp_driver"}
-        for key, block in blocks.items():
-            block.cell.name = names[key]
-        cc.name = "opamp_cc"
-        rz.name = "opamp_rz"
 
 
 def draw(layout, design):

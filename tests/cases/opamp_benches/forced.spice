@@ -5,7 +5,7 @@
 * another name, and VFORCE holds it at an offset from a rail. OUT and every
 * other net stay where the op-amp puts them.
 
-.subckt opamp VDD VSS INP INN OUT IBIAS
-XCORE  VDD VSS INP INN OUT IBIAS {core_nets} opamp_core
+.subckt opamp VDD VSS INP INN OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+XCORE  VDD VSS INP INN OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 {core_nets} opamp_core
 VFORCE {net} {rail} dc {offset}
 .ends opamp
