@@ -442,13 +442,6 @@ def test_values_without_the_dac_flag_fail(drive):
         sizing.node_capacitance(values, "X1")
 
 
-def test_missing_trim_device_fails(drive):
-    values = record_values(drive)
-    del values["trim_b"]
-    with pytest.raises(SizingError, match="no small-signal values of trim_b"):
-        sizing.device_matrices(values)
-
-
 def test_design_without_trim_leaves_its_node_out():
     values = sizing.bias(replace(opamp.load(RECORD), trim=None), TT, sizing.VCM, sizing.VCM)
     assert values["dac"] is False
@@ -612,10 +605,11 @@ def test_missing_small_signal_value_fails(missing, drive):
         sizing.node_capacitance(values, "X1")
 
 
-def test_missing_device_fails(drive):
+@pytest.mark.parametrize("device", ["m8", "trim_b"])
+def test_missing_device_fails(drive, device):
     values = record_values(drive)
-    del values["m8"]
-    with pytest.raises(SizingError, match="no small-signal values of m8"):
+    del values[device]
+    with pytest.raises(SizingError, match=f"no small-signal values of {device}"):
         sizing.device_matrices(values)
 
 

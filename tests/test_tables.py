@@ -197,12 +197,17 @@ def header_line(lines):
     return next(k for k, line in enumerate(lines) if not line.startswith("#"))
 
 
-def column_removed(lines):
-    first = header_line(lines) + 5
+def field_removed(lines, row, field, columns):
+    """Drops one field of the row-th data line; returns the line and the error it must raise."""
+    first = header_line(lines) + row
     fields = lines[first].split("\t")
-    del fields[7]
+    del fields[field]
     lines[first] = "\t".join(fields)
-    return first, f"{len(tables.COLUMNS) - 1} columns, expected {len(tables.COLUMNS)}"
+    return first, f"{len(columns) - 1} columns, expected {len(columns)}"
+
+
+def column_removed(lines):
+    return field_removed(lines, 5, 7, tables.COLUMNS)
 
 
 def column_removed_everywhere(lines):
@@ -430,11 +435,7 @@ def loss_missing(lines):
 
 
 def junction_column_removed(lines):
-    first = header_line(lines) + 3
-    fields = lines[first].split("\t")
-    del fields[4]
-    lines[first] = "\t".join(fields)
-    return first, f"{len(tables.JUNCTION_COLUMNS) - 1} columns, expected {len(tables.JUNCTION_COLUMNS)}"
+    return field_removed(lines, 3, 4, tables.JUNCTION_COLUMNS)
 
 
 def junction_row_missing(lines):

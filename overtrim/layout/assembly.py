@@ -195,7 +195,6 @@ class Row:
         self.vias = []
         self.labels = []
         self.inner = self.outer = None
-        self.right = None
 
 
 class Stub:
@@ -306,7 +305,6 @@ class Assembly:
             row.stubs.append(Stub(names[port], where.x(x), where.y(low)))
         row.stubs.append(Stub("VSS", where.x(ring.side_centre("left")),
                               where.y(ring.side_centre("bottom"))))
-        row.right = where.x(ring.outer[2])
         return row
 
     def draw(self):
@@ -317,8 +315,10 @@ class Assembly:
                      "driver_n": DRIVER_NETS}
         blocks = {}
         for name in ARRAYS:
-            names = port_nets.get(name, {})
-            spaced = [port for port, net in names.items() if net in SPACED] or list(SPACED)
+            if name in port_nets:
+                spaced = [port for port, net in port_nets[name].items() if net in SPACED]
+            else:
+                spaced = list(SPACED)
             blocks[name] = arrays.draw(layout, self.plans[name], ring=False, spaced=spaced)
         cc = passives.draw_cmim(layout, self.plans["cc_array"], pins=False)
         rz = passives.draw_rppd(layout, self.plans["rz_array"], pins=False)
