@@ -20,7 +20,7 @@ GDS        := $(PRIMITIVES:%=build/gds/%.gds)
 NETLISTS   := $(PRIMITIVES:%=cells/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages layout netlists tables size datasheet check check-layout check-layout-opamp check-resistors test pytest signoff clean
+.PHONY: all packages layout netlists tables size search datasheet check check-layout check-layout-opamp check-resistors test pytest signoff clean
 
 all: packages layout netlists
 
@@ -62,13 +62,24 @@ $(RECORD): designs/opamp.toml overtrim/opamp.py | packages
 # ---------------------------------------------------------------------------
 # Op-amp
 # ---------------------------------------------------------------------------
-# The tables and the sized record are kept in git. A rebuild of either gives
-# the same bytes, and tests/test_sizing.py sizes the record again.
+# The tables, the first cut and the searched record are kept in git. A
+# rebuild of the tables or the first cut gives the same bytes, and
+# tests/test_sizing.py sizes the first cut again.
 tables: | packages
 	$(PYTHON) -m overtrim.tables --out tables --work build/tables
 
 size: | packages
-	$(PYTHON) -m overtrim.sizing --out designs/opamp.toml --work build/sizing
+	$(PYTHON) -m overtrim.sizing --out designs/first_cut.toml --work build/sizing
+
+# The search scores 240 candidates, each at the three worst points and the
+# candidates that meet every limit there at all 21 points. It took 36 min on
+# eight cores, so it runs outside CI. The same command writes the same record.
+SEARCH_RUN := $(PYTHON) -m overtrim.search --start designs/first_cut.toml --out designs/opamp.toml \
+              --table doc/search.csv --work build/search
+
+search: | packages
+	$(SEARCH_RUN)
+	$(PYTHON) -m overtrim.search --plot doc/search.csv doc/search.svg
 
 cells/opamp.spice: designs/opamp.toml $(SOURCES) | packages
 	$(PYTHON) -m overtrim.opamp designs/opamp.toml --out cells

@@ -1,6 +1,6 @@
-* mirror bench: PMOS bias mirror mirror_p, 1:5:57, at equal drain voltages
+* mirror bench: PMOS bias mirror mirror_p, 1:7:35, at equal drain voltages
 * ===========================================================================
-* D1 (M5, 5 units) and D2 (M7, 57 units) are read against the diode D0 (M8),
+* D1 (M5, 7 units) and D2 (M7, 35 units) are read against the diode D0 (M8),
 * both outputs held at the diode's voltage. ratio_error_pct is printed once
 * for each output, D1 first, and every value printed is judged. A sigma
 * needs one value a run, so ratio_pct is printed once, as the ratio of the
@@ -25,8 +25,8 @@ VOUT2 d2 hold 0
 set num_threads=1
 
 op
-let drawn1 = 5
-let drawn2 = 57
+let drawn1 = 7
+let drawn2 = 35
 let i_in_ua = i(vin) * 1e6
 let i_out1_ua = i(vout1) * 1e6
 let i_out2_ua = i(vout2) * 1e6

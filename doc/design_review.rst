@@ -8,19 +8,26 @@ Design review findings
 The findings R1 to R11 are those of the Design review, section 1 (Findings),
 made on the plan before design work. R12 to R14, R16 and R17 come from its
 section 3 (Cases from a second reading, and the review of the change), where
-R16 and R17 came from reading the trim budget against the supply ends. R20,
-R22 and R24 come from its section 4 (Review of the layout, search and guard
-changes), where R24 came from reading the first-cut model against an
-injection measured on X1. The other findings of those sections (R15, R18,
-R19, R21 and R23) concern the limits file, the search and the TIA, and are
-not listed here. Each finding is listed below with the fix taken into the
-plan, the test or run that must cover it and where that stands now. A
-finding whose part is not built yet points at its row of signoff/pending.
+R16 and R17 came from reading the trim budget against the supply ends. R18
+to R22 and R24 come from its section 4 (Review of the layout, search and
+guard changes), where R24 came from reading the first-cut model against an
+injection measured on X1. The other findings of those sections (R15 and
+R23) concern the limits file and the TIA, and are not listed here. Each
+finding is listed below with the fix taken into the plan, the test or run
+that must cover it and where that stands now. A finding whose part is not
+built yet points at its row of signoff/pending.
 
-The figures are of the present record, designs/opamp.toml as written by
-``make size`` on 2026-12-25 with the 5-bit trim DAC (M1 and M2 20 units of
-6.85/1 um, M6 7 units of 11.5/1 um, M7 57 units of 26/2 um, Rz two segments
-of 1/3.38 um, trim unit pairs 62 units of 4.8/5.84 um). Each figure names
+Unless a row says otherwise, the figures are of the first cut,
+designs/first_cut.toml, written by ``make size`` on 2026-12-25 with the
+5-bit trim DAC (M1 and M2 20 units of 6.85/1 um, M6 7 units of 11.5/1 um,
+M7 57 units of 26/2 um, Rz two segments of 1/3.38 um, trim unit pairs 62
+units of 4.8/5.84 um). It was designs/opamp.toml until the sizing search
+replaced that record on 2026-12-26, so a command of 2026-12-25 below that
+names designs/opamp.toml ran on the first cut. Rows R3, R11, R18, R19 and
+R21 also give the figures of the searched record, designs/opamp.toml as
+written by ``make search`` on 2026-12-26 (M1 and M2 16 units of
+6.85/1.05 um, M6 6 units of 11.5/0.7 um, M7 35 units of 26/1.2 um, Cc 14
+units, Rz two segments of 1/6.38 um, doc/search.rst). Each figure names
 the run that made it. A figure marked as of the earlier record was made on
 M1 and M2 at 20 units of 6.8/1 um, M6 at 8 units of 11.04/1 um, M7 at 53
 units and Rz at two segments of 1/3.04 um, without the trim DAC. "Extracted"
@@ -28,7 +35,7 @@ means the op-amp extracted with capacitance only (parasitics "c"), on which
 CI signs off. The run with wire resistance (``signoff run
 signoff/opamp.toml -D parasitics=rc``) stands outside CI as the row
 tool:ngspice:rc-extraction of signoff/pending, and no figure below comes
-from it. Its run on 2026-12-25 met all 24 binding rows, with the least
+from it. Its run on 2026-12-25 met all 23 binding rows, with the least
 phase margin at 57.30 deg and the least loop crossing at 22.52 MHz
 (README, section 2).
 
@@ -89,15 +96,25 @@ phase margin at 57.30 deg and the least loop crossing at 22.52 MHz
      - high
      - The search scores every candidate at the corners and the crossings.
      - crossing study on the extracted netlist
-     - On the schematic the least phase margin lies at ss_bcs, 125 C,
-       3.0 V (62.72 deg), and at ff, 125 C, 3.0 V it is 63.40 deg
-       (``python3 -m overtrim.sizing --compare`` on 2026-12-25). On the
-       extracted op-amp the same two points read 57.53 deg and 58.39 deg,
-       against 62.93 deg at the ff corner itself (-40 C, 3.6 V)
+     - On the first cut's schematic the least phase margin lies at
+       ss_bcs, 125 C, 3.0 V (62.72 deg), and at ff, 125 C, 3.0 V it is
+       63.40 deg (``python3 -m overtrim.sizing --compare`` on 2026-12-25).
+       On the extracted op-amp the same two points read 57.53 deg and
+       58.39 deg, against 62.93 deg at the ff corner itself (-40 C, 3.6 V)
        (``signoff run signoff/opamp.toml`` on 2026-12-25). The crossing
        rows judge every corner's four supply and temperature ends on the
-       extracted op-amp in CI. The search is not built
-       (unbuilt:flow:search).
+       extracted op-amp in CI. The search scores every candidate at the
+       five corners, each at its own supply and temperature and at its four
+       ends, with both common-mode ends (21 points), behind a screen at the
+       three worst points (ss, ss_bcs, and ff at 125 C, 3.0 V). The
+       searched record's least phase margin on the schematic is 63.64 deg
+       (ss_bcs, 125 C, 3.0 V, VCM 0.2 V) in ``make search`` on 2026-12-26.
+       On the extracted op-amp it reads 58.71 deg at ss_bcs and 58.68 deg
+       at ss_bcs, 125 C, 3.0 V over the common-mode ends (``signoff run
+       signoff/opamp.toml --only drc,lvs,pex,spec`` on 2026-12-26). The
+       record of the search's first attempt, kept at 60 deg, read
+       54.57 deg at ss_bcs in the same command and missed the phase_margin
+       row (doc/search.rst, section 3.1).
    * - R4
      - Rz from (CL + Cc)/(gm6 Cc) puts the zero well above the non-dominant
        pole and costs about 6 deg at ff.
@@ -122,7 +139,7 @@ phase margin at 57.30 deg and the least loop crossing at 22.52 MHz
        in two segments of 1/3.04 um). At tt (order 8) it put the Rz zero
        at 64.2 MHz, 8 % below a complex pair of poles at 69.9 MHz, the
        zero on the pole at 1430 Ohm, and the phase margin growing with Rz
-       over 2.43 um to 3.80 um. On the present record the same command
+       over 2.43 um to 3.80 um. On the first cut the same command
        with --poles (2026-12-25, capacitance-only extraction) puts the Rz
        zero at 59.1 MHz against a pole at 51.5 MHz at the drawn 3.38 um,
        and the zero on the pole at 2.86 um (1610 Ohm), where a run reads
@@ -185,7 +202,15 @@ phase margin at 57.30 deg and the least loop crossing at 22.52 MHz
        and 3.3 V at tt, ss and ff. It prints changes of +0.43 % to
        +1.19 %, the largest at ff, 125 C, 3.0 V (201.49 uV against
        199.12 uV) (``python3 -m pytest -q -s tests/test_trim_dac.py -k
-       tracks`` on 2026-12-25).
+       tracks`` on 2026-12-25). On the searched record both trim rows read
+       1 in every extracted sample at tt, ss and ff, with at most 190.8 uV
+       after trim at the corner and 198.1 uV at the ends (ss, sample 18),
+       and an untrimmed sigma of 866 uV at tt (``signoff run
+       signoff/opamp.toml`` on 2026-12-26). The same tracking test on it
+       reads -3.01 % to +5.34 %, the largest at ff, 125 C, 3.0 V
+       (182.31 uV against 173.08 uV), over the 5 % that the test holds, so
+       the case is the listed miss miss:trim:step-tracking (the same
+       command on 2026-12-26).
    * - R7
      - CMRR measured open loop at its own DC point reads the offset, not
        the CMRR.
@@ -224,7 +249,7 @@ phase margin at 57.30 deg and the least loop crossing at 22.52 MHz
        3.72 um, record 3.38 um (+10.06 %)"). On the op-amp the same run's
        ``make check-resistors`` reads the netlist of ``signoff extract
        signoff/opamp.toml opamp`` and finds its 14 rppd (Rz and the trim
-       drive resistor, dummies included) equal to designs/opamp.toml. The
+       drive resistor, dummies included) equal to the record. The
        planted fault rz_open (the wire from Rz to Cc left out) fails
        lvs:opamp ("38 nets in the layout, 37 in the schematic") in the
        fault runs of ``signoff run signoff/opamp.toml`` on 2026-12-25.
@@ -273,12 +298,17 @@ phase margin at 57.30 deg and the least loop crossing at 22.52 MHz
        holds the loop bench at tt within 3 % in crossing and 2 deg in
        margin of the loop opened through 1 GH. On the earlier record (the
        test's two benches on 2026-12-25, before the trim DAC) they differed
-       by 0.8 % and 1.1 deg. The least phase margin
-       on the schematic is 62.72 deg (ss_bcs, 125 C, 3.0 V), above the
-       60 deg kept before layout (``python3 -m overtrim.sizing --compare``
-       on 2026-12-25). The phase_margin row after layout reads 57.53 deg
-       at the same point on the extracted op-amp (``signoff run
-       signoff/opamp.toml`` on 2026-12-25).
+       by 0.8 % and 1.1 deg. The first cut's least phase margin on the
+       schematic is 62.72 deg (ss_bcs, 125 C, 3.0 V), above the 60 deg
+       kept before layout (``python3 -m overtrim.sizing --compare`` on
+       2026-12-25). The phase_margin row after layout reads 57.53 deg at
+       the same point on the extracted op-amp (``signoff run
+       signoff/opamp.toml`` on 2026-12-25). The search keeps 62 deg before
+       layout, because its first attempt at 60 deg wrote a record of
+       60.51 deg on the schematic that read 54.57 deg at ss_bcs after
+       extraction, below the 55 deg limit (row R3). The searched record
+       keeps 63.64 deg on the schematic and 58.68 deg after extraction
+       (the runs of row R3).
    * - R12
      - The first cut's offset, unbalanced (M6 165/0.8 um at 380 uA),
        drifts by 160 uV from 27 C, 3.3 V to 125 C, 3.6 V, which one trim
@@ -349,8 +379,8 @@ phase margin at 57.30 deg and the least loop crossing at 22.52 MHz
        125 C; trimmed_offset_ends row
      - Built. The drive is taken across 8 rppd segments of 1/10.48 um in
        series, which carry a copy of the bias current through 3 tail units
-       (designs/opamp.toml). The tracking test of row R6 covers 3.0 V and
-       3.6 V at -40 C and 125 C. At each process and temperature the step
+       (designs/first_cut.toml). The tracking test of row R6 covers 3.0 V
+       and 3.6 V at -40 C and 125 C. At each process and temperature the step
        at 3.0 V lies 0.5 % to 0.6 % above the step at 3.6 V, against the
        9 % of a divided drive, and no end moves by more than 1.19 % from
        27 C and 3.3 V (``python3 -m pytest -q -s tests/test_trim_dac.py -k
@@ -383,6 +413,58 @@ phase margin at 57.30 deg and the least loop crossing at 22.52 MHz
        test_step_against_hand_calculation, holds the follower's step at tt
        within 2 % of twice the unit's gm times the drive over gm1, and the
        step tracks over temperature and supply within 1.19 % (row R6).
+   * - R18
+     - The search was to write the feasible candidate of least area, with
+       the 75 dB gain inside feasibility. A flipped objective then still
+       writes a record of 75 dB or more, or none, so objective_sign could
+       never fail dc_gain.
+     - high
+     - The objective is the worst DC gain, raised and kept out of
+       feasibility. Area and supply current are bounds inside feasibility,
+       and the record written is the feasible candidate of highest worst
+       gain.
+     - objective_sign fault on spec:dc_gain
+     - Built. search.objective is the worst DC gain, the least gain_db of
+       loop and loop_cm over every point run, and search.missed leaves it
+       out (tests/test_search.py, test_gain_is_left_out_of_feasibility).
+       The picker is search.pick, the feasible trial of highest objective
+       and the earliest of equal ones. tests/test_search.py holds it in
+       either order of the trials, for the highest and for equal
+       objectives, and requires it to fail when no trial is feasible.
+       ``make search`` on 2026-12-26 wrote trial 166 at 82.17 dB (ff,
+       125 C, 3.0 V, VCM 0.2 V), the highest of its 12 feasible trials,
+       which lie between 76.65 dB and 82.17 dB (doc/search.csv). The
+       objective_sign fault is not caught yet (row R19).
+   * - R19
+     - A full search takes about 178 s of one core a candidate, so a rerun
+       inside CI holds about nine candidates, which TPE draws at random
+       whatever the sign of the objective.
+     - high
+     - The fault runs the same search code in a reduced setting (a few
+       variables, about eight candidates with two random start-up trials,
+       the three worst points), where selection by the objective makes the
+       flipped run write another record. A test shows 75 dB or more
+       unpatched and below 75 dB flipped.
+     - a search test of the reduced run in both signs; the CI time pinned
+       to 2 cores
+     - Built, fault not caught. The reduced setting varies pair_l, bias_l,
+       driver_units and driver_l over 8 trials (2 random start-up trials,
+       batches of 1) at the three worst points, with the committed record
+       enqueued as trial 1. From the committed record it writes that
+       record itself, 82.17 dB at its worst point, unpatched, and trial 3
+       at 78.44 dB with the objective flipped (``python3 -m overtrim.search
+       --reduced --start designs/opamp.toml`` on 2026-12-26).
+       tests/test_search.py, test_reduced_run_keeps_75_db, asks 75 dB or
+       more of the first, and test_flipped_objective_writes_below_75_db
+       asks below 75 dB of the second, so that case is the listed miss
+       miss:search:objective-sign. Three other choices of variables,
+       flipped from the same record, wrote 82.17 dB twice and 76.94 dB
+       once. The drift budget keeps every feasible
+       candidate that eight trials reach near the record's gain, and the
+       dc_gain row, judged at VCM 1.2 V, would need about 72 dB at the
+       search's worst point to fail (doc/search.rst, section 4). The fault
+       stays open as opamp:faults:objective_sign on signoff/pending. The
+       reduced run's time on two cores is not recorded here.
    * - R20
      - The trim DAC's drains add about 69 fF to the 373 fF on X1, which
        lowers the least crossing from 23.26 MHz to 22.90 MHz and the least
@@ -407,7 +489,29 @@ phase margin at 57.30 deg and the least loop crossing at 22.52 MHz
        125 C, 3.0 V, 0.2 V) at the common-mode ends (``signoff run
        signoff/opamp.toml`` on 2026-12-25). Extraction takes about 5.2 deg,
        so 2.4 deg remain above the 55 deg limit at the least point. The
-       search is not built (unbuilt:flow:search).
+       search scores every candidate with the trim DAC that
+       opamp.trim_rule gives for its devices (doc/search.rst, section 1).
+   * - R21
+     - The search varied every device alone, so a candidate could pair M7
+       at 26/1.5 um with M8 at 26/2 um, or 20 units of M1 with 21 of M2,
+       which no primitive can draw.
+     - low
+     - One count and length for M1 and M2, one for M3 and M4, and one unit
+       length for the M8, M5 and M7 array.
+     - the search's record passes the primitives' plan checks
+     - Built. The 11 variables of the search are those that the primitives
+       draw: one count (even) and length for M1 and M2, one for M3 and M4,
+       the units of M5 and of M7 (odd) with one unit length for the bias
+       array, M6's units and length, the Cc unit count and the Rz segment
+       length. Each candidate's record passes opamp.primitive_record, the
+       primitives' plan checks, before it is netlisted, and is drawn and
+       passed by the own layout check (guard rings, pair and bias-array
+       centroids), or else its trial is infeasible with the reason.
+       tests/test_search.py holds a candidate's record against the
+       primitive plans and an undrawable candidate to its reason. The
+       searched record of ``make search`` on 2026-12-26 then passed drc
+       and lvs in ``signoff run signoff/opamp.toml --only
+       drc,lvs,pex,spec`` on 2026-12-26.
    * - R22
      - With the primitive cells drawn at the op-amp's sizes, a single Rz
        segment leaves the resistor bench no ratio to read, and the 1:5:53
@@ -481,7 +585,7 @@ primitives form was simulated for S1 as well.
        first_stage (pair_p on mirror_n with its tail from mirror_p) runs on
        the extracted cells at tt, ss and ff, each at 3.0 V and 3.6 V and at
        -40 C and 125 C. In ``signoff run signoff/primitives.toml`` on
-       2026-12-25 at the present sizes, the pair keeps 0.51 V to 0.71 V of
+       2026-12-25 at the first cut's sizes, the pair keeps 0.51 V to 0.71 V of
        source-drain voltage at 0.2 V, and at VDD - 1.4 V the tail keeps
        0.39 V to 0.59 V while its current stays within 49.7 uA to 50.3 uA.
        The pair keeps that headroom because the HV PMOS needs about 1.35 V

@@ -85,6 +85,10 @@ RPPD_SHEET   = 260.0
 RPPD_WIDEN   = 0.006
 RPPD_HEADS   = 70.0
 
+# The benches start and check the drive's inner nets by name (RD1 to RD7),
+# so the drive keeps eight segments and their length follows the current.
+RD_SEGMENTS  = 8
+
 # switches and inverters, w and l
 SWITCH_SIZE  = (1.0, 0.45)
 INV_P_SIZE   = (2.0, 0.40)
@@ -329,9 +333,10 @@ def trim_rule(devices, ibias_ua, weights=WEIGHTS, code=CODE):
     # copy and drive resistor
     copy_units = max(1, round(COPY_UA / tail_ua))
     ohms = DRIVE_MV / (copy_units * tail_ua) * 1e3
-    longest = RPPD_SHEET * RD_MAX_L / (RD_W + RPPD_WIDEN) + RPPD_HEADS / RD_W
-    segments = math.ceil(ohms / longest)
-    rd_l = _snap((ohms / segments - RPPD_HEADS / RD_W) * (RD_W + RPPD_WIDEN) / RPPD_SHEET)
+    rd_l = _snap((ohms / RD_SEGMENTS - RPPD_HEADS / RD_W) * (RD_W + RPPD_WIDEN) / RPPD_SHEET)
+    if not RPPD_MIN_L <= rd_l <= RD_MAX_L:
+        raise RecordError(f"trim drive: {ohms / 1e3:.1f} kOhm in {RD_SEGMENTS} rppd segments "
+                          f"needs {rd_l:g} um each, outside {RPPD_MIN_L:g} to {RD_MAX_L:g} um")
 
     return Trim(weights=tuple(weights), code=code,
                 aux=_sized("aux", (aux_w, aux_l), counts["aux"]),
@@ -341,7 +346,7 @@ def trim_rule(devices, ibias_ua, weights=WEIGHTS, code=CODE):
                 switch=_sized("switch", SWITCH_SIZE, counts["switch"]),
                 inv_p=_sized("inv_p", INV_P_SIZE, counts["inv_p"]),
                 inv_n=_sized("inv_n", INV_N_SIZE, counts["inv_n"]),
-                rd_w=RD_W, rd_l=rd_l, rd_segments=segments)
+                rd_w=RD_W, rd_l=rd_l, rd_segments=RD_SEGMENTS)
 
 
 def trim_text(trim):
@@ -359,6 +364,28 @@ def trim_text(trim):
               f"w        = {trim.rd_w:g}", f"l        = {trim.rd_l:g}",
               f"segments = {trim.rd_segments}", ""]
     return "\n".join(lines)
+
+
+def record_text(design, name, title, generated, rz_note=None):
+    """A whole design record: banner, the lines on where it came from, then every table."""
+    lines = ["# " + "=" * 76, f"# {name}    {title}", "# " + "=" * 76]
+    lines += [f"# {line}" for line in generated]
+    lines += ["# Lengths in um. Each device is repeated units of w/l with ng fingers.", "",
+              "[opamp]", f"ibias_ua = {design.ibias_ua:g}", ""]
+    for device_name, (_, role, _) in DEVICES.items():
+        device = design.devices[device_name]
+        lines += [f"# {role}", f"[opamp.{device_name}]",
+                  f'type  = "{device.kind}"', f"w     = {device.w:g}", f"l     = {device.l:g}",
+                  f"ng    = {device.ng}", f"units = {device.units}", ""]
+    lines += ["# Miller capacitor, cap_cmim units", "[opamp.cc]",
+              f"side  = {design.cc_side:g}", f"units = {design.cc_units}", ""]
+    note = f" ({rz_note})" if rz_note else ""
+    lines += [f"# nulling resistor, rppd segments in series{note}",
+              "[opamp.rz]", f"w        = {design.rz_w:g}", f"l        = {design.rz_l:g}",
+              f"segments = {design.rz_segments}", ""]
+    if design.trim is None:
+        raise RecordError("a design record needs its trim DAC")
+    return "\n".join(lines) + "\n" + trim_text(design.trim)
 
 
 # ---------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 import argparse
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -962,28 +963,46 @@ def largest(drift):
     return key, abs(drift[key])
 
 
-def headroom(design, work):
-    """Source-drain voltage above saturation of M1, M2 and M5 at both common-mode ends (V)."""
-    netlist = _netlist(design, Path(work))
-    jobs, keys = [], []
+def headroom_points():
+    """(corner, point, label) of every corner and its supply and temperature ends, once each."""
+    found = []
     for corner in spice.CORNERS.values():
         points = {(corner.temp, corner.vdd): (corner, "")}
         for at, label in list(_ends(corner))[1:]:
             points.setdefault((at.temp, at.vdd), (at, f" {label}"))
-        for at, label in points.values():
-            for end, vcm in (("0.2 V", CM_LOW), ("VDD - 1.4 V", at.vdd - CM_DROP)):
-                body = (fill(HEADROOM_DECK, design).replace("{vcm}", f"{vcm:g}")
-                        .replace("{shift}", f"{vcm - at.vdd / 2:g}")
-                        .replace("{half}", f"{at.vdd / 2:g}"))
-                folder = Path(work) / f"{corner.name}_{at.temp:g}_{at.vdd:g}_{vcm:g}"
-                jobs.append((spice.deck(f"headroom {corner.name}{label} VCM {end}", body, at, [netlist]), folder))
-                keys.append(f"{corner.name}{label}, VCM {end}")
+        found += [(corner, at, label) for at, label in points.values()]
+    return found
+
+
+def headroom_jobs(design, netlist, ats, work):
+    """Headroom decks at both common-mode ends of each (corner, point, label): jobs and keys."""
+    jobs, keys = [], []
+    for corner, at, label in ats:
+        for end, vcm in (("0.2 V", CM_LOW), ("VDD - 1.4 V", at.vdd - CM_DROP)):
+            body = (fill(HEADROOM_DECK, design).replace("{vcm}", f"{vcm:g}")
+                    .replace("{shift}", f"{vcm - at.vdd / 2:g}")
+                    .replace("{half}", f"{at.vdd / 2:g}"))
+            folder = Path(work) / f"{corner.name}_{at.temp:g}_{at.vdd:g}_{vcm:g}"
+            jobs.append((spice.deck(f"headroom {corner.name}{label} VCM {end}", body, at, [netlist]), folder))
+            keys.append(f"{corner.name}{label}, VCM {end}")
+    return jobs, keys
+
+
+def read_headroom(keys, results):
+    """Margins of M1, M2 and M5 from the headroom runs, refusing a false operating point."""
     margins = {}
-    for key, result in zip(keys, spice.run_many(jobs)):
+    for key, result in zip(keys, results, strict=True):
         _settled(result, result["out_error"])
         for device in ("m1", "m2", "m5"):
             margins[f"{device} at {key}"] = result[device]
     return margins
+
+
+def headroom(design, work):
+    """Source-drain voltage above saturation of M1, M2 and M5 at both common-mode ends (V)."""
+    netlist = _netlist(design, Path(work))
+    jobs, keys = headroom_jobs(design, netlist, headroom_points(), work)
+    return read_headroom(keys, spice.run_many(jobs))
 
 
 def least_margin(margins):
@@ -1013,16 +1032,26 @@ def _folder(key):
     return key.replace(" ", "_")
 
 
-def simulated(netlist, where, work):
-    """Bench figures of a netlist at each (key, corner), at VCM 1.2 V and at both common-mode ends."""
-    names = ("loop", "loop_cm", "slew", "supply")
-    jobs = [(spice.bench(BENCHES / f"{name}.sp", corner, [netlist]),
+SIMULATED = ("loop", "loop_cm", "slew", "supply")
+
+
+def simulated_jobs(netlist, where, work):
+    """The loop, loop_cm, slew and supply benches at each (key, corner), as jobs."""
+    return [(spice.bench(BENCHES / f"{name}.sp", corner, [netlist]),
              Path(work) / f"{_folder(key)}_{name}")
-            for key, corner in where for name in names]
-    results = iter(spice.run_many(jobs))
+            for key, corner in where for name in SIMULATED]
+
+
+def read_simulated(where, results):
+    """Figures of the bench runs of simulated_jobs, at VCM 1.2 V and at both common-mode ends."""
+    results = list(results)
+    if len(results) != len(where) * len(SIMULATED):
+        raise SizingError(f"{len(results)} bench runs for {len(where)} points of "
+                          f"{len(SIMULATED)} benches")
+    results = iter(results)
     figures = {}
     for key, _ in where:
-        loop, loop_cm, slew_run, supply = (next(results) for _ in names)
+        loop, loop_cm, slew_run, supply = (next(results) for _ in SIMULATED)
         middle = {name: loop[name] for name in LOOP}
         middle.update({name: slew_run[name] for name in ("rise_vus", "fall_vus")})
         middle.update({name: supply[name] for name in ("idd_ma", "vos_uv")})
@@ -1032,6 +1061,11 @@ def simulated(netlist, where, work):
                 name: _printed(loop_cm, name, index, len(CM_ENDS))
                 for name in LOOP + ("vos_shift_uv",)}
     return figures
+
+
+def simulated(netlist, where, work):
+    """Bench figures of a netlist at each (key, corner), at VCM 1.2 V and at both common-mode ends."""
+    return read_simulated(where, spice.run_many(simulated_jobs(netlist, where, work)))
 
 
 def points(crossings=False):
@@ -1102,37 +1136,19 @@ def print_comparison(rows):
 # ---------------------------------------------------------------------------
 # Record
 # ---------------------------------------------------------------------------
-def record_text(design, notes):
-    lines = [
-        "# " + "=" * 76,
-        "# opamp.toml    design record of the two-stage Miller op-amp",
-        "# " + "=" * 76,
-        "# Generated by python3 -m overtrim.sizing (make size) from the gm/ID tables.",
-        "# Lengths in um. Each device is repeated units of w/l with ng fingers.",
-        "",
-        "[opamp]",
-        f"ibias_ua = {design.ibias_ua:g}",
-        "",
-    ]
-    for name, (kind, role, _) in opamp.DEVICES.items():
-        device = design.devices[name]
-        lines += [f"# {role}", f"[opamp.{name}]",
-                  f'type  = "{device.kind}"', f"w     = {device.w:g}", f"l     = {device.l:g}",
-                  f"ng    = {device.ng}", f"units = {device.units}", ""]
-    lines += ["# Miller capacitor, cap_cmim units", "[opamp.cc]",
-              f"side  = {design.cc_side:g}", f"units = {design.cc_units}", ""]
-    lines += [f"# nulling resistor, rppd segments in series ({notes['rz_formula']:.0f} Ohm by the formula at tt)",
-              "[opamp.rz]", f"w        = {design.rz_w:g}", f"l        = {design.rz_l:g}",
-              f"segments = {design.rz_segments}", ""]
+def record_text(design, notes, name="first_cut.toml"):
     trim = opamp.trim_rule(design.devices, design.ibias_ua)
     if design.trim is not None and design.trim != trim:
         raise SizingError("the cut carries a trim DAC other than the rule's for its devices")
-    return "\n".join(lines) + "\n" + opamp.trim_text(trim)
+    return opamp.record_text(
+        replace(design, trim=trim), name, "first cut of the two-stage Miller op-amp",
+        ["Generated by python3 -m overtrim.sizing (make size) from the gm/ID tables."],
+        f"{notes['rz_formula']:.0f} Ohm by the formula at tt")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="gm/ID first cut of the op-amp")
-    parser.add_argument("--out", default="designs/opamp.toml")
+    parser.add_argument("--out", default="designs/first_cut.toml")
     parser.add_argument("--work", default="build/sizing")
     parser.add_argument("--compare", action="store_true",
                         help="simulate the record at --out against the model instead of sizing")
@@ -1143,7 +1159,7 @@ def main(argv=None):
             return 0
         design, _, notes = first_cut(args.work)
         results = notes["figures"]
-        text = record_text(design, notes)
+        text = record_text(design, notes, Path(args.out).name)
     except (SizingError, tables.TableError, spice.SpiceError, opamp.RecordError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

@@ -178,7 +178,12 @@ def run(text, folder, name="deck", timeout=TIMEOUT, kit=KIT):
     if code != 0 or problems:
         detail = problems[0] if problems else f"exit {code}"
         raise SpiceError(f"{path}: {detail} (log {log})")
-    # a name printed more than once keeps its last value, and every value in order
+    values, every = read_values(output)
+    return Result(folder, path, log, values, every)
+
+
+def read_values(output):
+    """Figures printed as 'name = number': the last value of each name, and every value in order."""
     values, every = {}, {}
     for line in output.splitlines():
         match = VALUE.match(line)
@@ -186,7 +191,7 @@ def run(text, folder, name="deck", timeout=TIMEOUT, kit=KIT):
             name, value = match.group(1), float(match.group(2))
             values[name] = value
             every.setdefault(name, []).append(value)
-    return Result(folder, path, log, values, every)
+    return values, every
 
 
 def workers(count):

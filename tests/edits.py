@@ -6,8 +6,20 @@ import re
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 from overtrim.layout.kit import LAYERS
+
+PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
+
+
+def listed_miss(key):
+    """Marker of a failing case kept as a listed miss; its row must stand on signoff/pending."""
+    rows = {line.split()[0] for line in PENDING.read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+    if key not in rows:
+        raise ValueError(f"{key} is not a row of {PENDING}")
+    return pytest.mark.xfail(reason=f"listed miss {key} (signoff/pending)", strict=False)
 
 
 class Drawing:

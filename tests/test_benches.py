@@ -159,13 +159,13 @@ def test_mirror_prints_every_output_and_the_worst_ratio(tmp_path, first, second,
 # Passive arrays against the kit's sheet values
 # ---------------------------------------------------------------------------
 # cap_cmim is 1.5 fF/um2 at tt (cornerCAP), so a half of cc_array holds
-# 8 x 64 um2 x 1.5 fF/um2 = 0.768 pF before fringe and wiring. An rppd
+# units/2 x 64 um2 x 1.5 fF/um2 before fringe and wiring (0.672 pF for 14). An rppd
 # segment of 1/l um is 260 Ohm/sq x l/1.006 + 2 x 35 Ohm, 943.6 Ohm at the
 # record's l of 3.38 um (cornerRES sheet, 6 nm of width growth and the
 # 35 Ohm um end term of the model). A factor of 2 or a ratio taken upside
 # down shows against both.
 
-HALF_PF       = 8 * 64 * 1.5e-3
+HALF_PF       = RECORD["cc_array"]["units"] / 2 * RECORD["cc_array"]["side"] ** 2 * 1.5e-3
 SEGMENT_OHM   = 260 * RECORD["rz_array"]["l"] / 1.006 + 2 * 35
 PASSIVE_SPAN  = 0.05
 RATIO_DIGITS  = 1e-6

@@ -201,7 +201,8 @@ def test_assembled_opamp_passes(built):
 
     checked = results(built, RECORD)
     assert checked["guard ring"].figures["unguarded"] == 0
-    assert len(checked["centroid"].figures["separations"]) == 1 + 5
+    m1 = opamp.load(RECORD).devices["m1"]
+    assert len(checked["centroid"].figures["separations"]) == 1 + opamp.pair_rows(m1.units * m1.ng)
     bias = checked["bias centroid"].figures
     assert set(bias["distances"]) == {"M8", "M5", "M7"}
     for name, distance in bias["distances"].items():

@@ -157,12 +157,14 @@ def test_garbled_record_exits_with_message(tmp_path):
 
 
 def test_bad_parameter_exits_with_message(tmp_path):
-    text = (ROOT / RECORD).read_text().replace("ratios       = [2, 2]", "ratios       = [2, 0]")
-    assert "[2, 0]" in text
+    text, count = re.subn(r"^(ratios +)= \[(\d+), \d+\]$", r"\g<1>= [\g<2>, 0]",
+                          (ROOT / RECORD).read_text(), count=1, flags=re.MULTILINE)
+    assert count == 1 and ", 0]" in text
+    ratio = re.search(r"\[(\d+), 0\]", text).group(0)
     path = tmp_path / "zero_ratio.toml"
     path.write_text(text)
     result = run_netlist(str(path), "--out", str(tmp_path), "mirror_n")
     assert result.returncode == 1
     assert result.stderr.startswith("netlist: "), result.stderr
-    assert "ratios" in result.stderr and "[2, 0]" in result.stderr
+    assert "ratios" in result.stderr and ratio in result.stderr
     assert not (tmp_path / "mirror_n.spice").exists()

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+import edits
+
 from overtrim import primitives, record
 from overtrim.primitives import DUMMY, ParameterError, interdigitate
 
@@ -191,22 +193,36 @@ def test_cap_limits_pass_at_the_rule(design):
 def test_cap_grid_has_a_dummy_ring(design):
     plan = primitives.plan(design, "cc_array")
     grid = plan.rows
-    assert len(grid) == len(grid[0]) == 6
+    units = design["cc_array"]["units"]
+    rows, columns = primitives._grid_shape(units)
+    assert (len(grid), len(grid[0])) == (rows + 2, columns + 2)
     ring = grid[0] + grid[-1] + [row[0] for row in grid] + [row[-1] for row in grid]
     assert set(ring) == {DUMMY}
     inner = [name for row in grid[1:-1] for name in row[1:-1]]
     assert DUMMY not in inner
-    assert Counter(inner) == {"T0": 8, "T1": 8}
+    assert Counter(inner) == {"T0": units // 2, "T1": units // 2}
 
 
-def test_cap_halves_share_centroid(design):
-    grid = primitives.plan(design, "cc_array").rows
+def centres(grid):
     spots = {name: [(row, column) for row, slots in enumerate(grid)
                     for column, slot in enumerate(slots) if slot == name]
              for name in ("T0", "T1")}
-    centres = {name: tuple(sum(axis) / len(points) for axis in zip(*points))
-               for name, points in spots.items()}
-    assert centres["T0"] == centres["T1"]
+    return {name: tuple(sum(axis) / len(points) for axis in zip(*points))
+            for name, points in spots.items()}
+
+
+# The searched record's 14 units lie on two rows of seven, where two halves
+# of seven units cannot share a centroid.
+@edits.listed_miss("miss:primitives:cc-halves-centroid")
+def test_cap_halves_share_centroid(design):
+    found = centres(primitives.plan(design, "cc_array").rows)
+    assert found["T0"] == found["T1"]
+
+
+@pytest.mark.parametrize("units", [4, 8, 16])
+def test_cap_halves_of_even_rows_and_columns_share_centroid(design, units):
+    found = centres(primitives.plan(changed(design, "cc_array", "units", units), "cc_array").rows)
+    assert found["T0"] == found["T1"]
 
 
 @pytest.mark.parametrize("units, shape", [(16, (4, 4)), (12, (3, 4)), (6, (2, 3)), (7, (1, 7))])

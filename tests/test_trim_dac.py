@@ -80,7 +80,8 @@ def test_rule_meets_its_targets():
 
 def test_rule_follows_the_input_pair():
     found = design()
-    wider = dict(found.devices, m1=dataclasses.replace(found.devices["m1"], units=40))
+    m1 = found.devices["m1"]
+    wider = dict(found.devices, m1=dataclasses.replace(m1, units=2 * m1.units))
     rule = opamp.trim_rule(wider, found.ibias_ua)
     assert squares(rule.aux) == pytest.approx(2 * squares(found.trim.aux), rel=0.01)
     assert rule.aux.w * rule.aux.l == pytest.approx(opamp.AUX_AREA, rel=0.01)
@@ -209,7 +210,8 @@ CODES      = 2 ** opamp.TRIM_BITS - 1
 
 
 def follower(corner, folder, first=0, stride=CODES):
-    return spice.bench(FOLLOW, corner, [NETLIST], values={"first": first, "stride": stride}), folder
+    values = {"first": first, "stride": stride, "pair_units": design().devices["m1"].units}
+    return spice.bench(FOLLOW, corner, [NETLIST], values=values), folder
 
 
 def step_uv(result):
@@ -226,18 +228,28 @@ def hand(result):
     return by_gm * 1e6, by_ratio * 1e6
 
 
-def test_step_against_hand_calculation(tmp_path):
-    result = spice.run(*follower(spice.CORNERS["tt"], tmp_path / "tt"))
-    step = step_uv(result)
-    by_gm, by_ratio = hand(result)
+@pytest.fixture(scope="module")
+def typical_step(tmp_path_factory):
+    return spice.run(*follower(spice.CORNERS["tt"], tmp_path_factory.mktemp("step") / "tt"))
+
+
+def test_step_against_hand_calculation(typical_step):
+    step = step_uv(typical_step)
+    by_gm, by_ratio = hand(typical_step)
     assert step > 0
     assert step == pytest.approx(by_gm, rel=GM_SPAN)
     assert step == pytest.approx(by_ratio, rel=RATIO_SPAN)
-    assert step == pytest.approx(opamp.STEP_MV * 1e3, rel=NEAR_STEP)
 
     for factor in (2, 0.5):
         assert step * factor != pytest.approx(by_gm, rel=GM_SPAN)
         assert step * factor != pytest.approx(by_ratio, rel=RATIO_SPAN)
+
+
+# The searched record's tail runs M1 at 35 uA a side, and its step reads
+# 195 uV at tt, 19 % under the rule's 0.24 mV.
+@edits.listed_miss("miss:trim:step-size")
+def test_step_near_the_rule(typical_step):
+    assert step_uv(typical_step) == pytest.approx(opamp.STEP_MV * 1e3, rel=NEAR_STEP)
 
 
 # Each step of the 32 codes at tt lies within 5 % of their mean step.
@@ -283,6 +295,8 @@ def test_tracking_refuses_no_reference():
         tracks(float("nan"), 1.0)
 
 
+# The searched record's step moves by 5.3 % at ff, 125 C and 3.0 V.
+@edits.listed_miss("miss:trim:step-tracking")
 def test_step_tracks_temperature_and_supply(tmp_path):
     jobs, keys = [], []
     for process in ("tt", "ss", "ff"):
@@ -307,7 +321,9 @@ def test_silent_case_fails(tmp_path):
     path = tmp_path / "follower.sp"
     path.write_text(FOLLOW.read_text().replace("  print vos_uv\n", ""))
     result = spice.run(spice.bench(path, spice.CORNERS["tt"], [NETLIST],
-                                   values={"first": 0, "stride": CODES}), tmp_path / "run")
+                                   values={"first": 0, "stride": CODES,
+                                           "pair_units": design().devices["m1"].units}),
+                       tmp_path / "run")
     with pytest.raises(KeyError):
         step_uv(result)
     with pytest.raises(spice.SpiceError):

@@ -3,8 +3,9 @@
 * The follower sits at VINP 1.2 V and the code runs from {first} up in steps
 * of {stride}, each bit's source set from the code, and vos_uv is printed
 * once a code. The drive, the tail of one unit of bit 4, and the current
-* and transconductance of a device of the input pair and of that unit's
-* pair, each the mean of its two sides, are printed at the last code.
+* and transconductance of a device of the input pair ({pair_units} units)
+* and of that unit's pair, each the mean of its two sides, are printed at
+* the last code.
 
 * supply, bias and common mode
 VDD   vdd 0 {vdd}
@@ -54,8 +55,8 @@ end
 
 * drive, currents and transconductances at the last code
 let drive_mv = (v(xdut.vp) - v(xdut.vn)) * 1e3
-let m1_ua = (@n.xdut.xm1_1.nsg13_hv_pmos[ids] + @n.xdut.xm2_1.nsg13_hv_pmos[ids]) * 10e6
-let gm1_us = (@n.xdut.xm1_1.nsg13_hv_pmos[gm] + @n.xdut.xm2_1.nsg13_hv_pmos[gm]) * 10e6
+let m1_ua = (@n.xdut.xm1_1.nsg13_hv_pmos[ids] + @n.xdut.xm2_1.nsg13_hv_pmos[ids]) * {pair_units} * 0.5e6
+let gm1_us = (@n.xdut.xm1_1.nsg13_hv_pmos[gm] + @n.xdut.xm2_1.nsg13_hv_pmos[gm]) * {pair_units} * 0.5e6
 let tail_ua = @n.xdut.xtt4_1.nsg13_hv_pmos[ids] * 1e6
 let unit_gm_us = (@n.xdut.xta4_1.nsg13_hv_pmos[gm] + @n.xdut.xtb4_1.nsg13_hv_pmos[gm]) * 0.5e6
 print drive_mv m1_ua gm1_us tail_ua unit_gm_us
