@@ -35,11 +35,19 @@ GOOD = Score(gain=(85.0, "ff 125 C 3 V cm low"), crossing=(24.0, "ss cm high"),
              height=200.0)
 
 
-def run_search(root, *words):
-    """The search's command line in a project folder; the completed process."""
+def start_search(root, *words):
+    """The search's command line started in a project folder."""
     environment = dict(os.environ, PYTHONPATH=str(root))
-    return subprocess.run([sys.executable, "-m", "overtrim.search", *map(str, words)],
-                          cwd=root, env=environment, capture_output=True, text=True)
+    return subprocess.Popen([sys.executable, "-m", "overtrim.search", *map(str, words)], cwd=root,
+                            env=environment, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
+                            text=True)
+
+
+def run_search(root, *words):
+    """The search's command line in a project folder; the return code and stderr."""
+    process = start_search(root, *words)
+    _, errors = process.communicate()
+    return process.returncode, errors
 
 
 def chosen_row(record, table):
@@ -337,17 +345,24 @@ def test_drift_against_the_offset_deck(committed, tmp_path):
 # ---------------------------------------------------------------------------
 # Whole runs
 # ---------------------------------------------------------------------------
+# The short search takes the reduced setting's variables at ss_bcs alone,
+# and runs twice in this process from the committed record.
+SHORT = Setting("short", search.REDUCED.variables, trials=3, startup=2, batch=1,
+                points=(("ss_bcs", SS_BCS),), screen=(("ss_bcs", SS_BCS),))
+
+
 def test_short_search_gives_the_same_record(tmp_path):
-    texts = []
+    start = opamp.load(RECORD)
+    found = []
     for attempt in ("first", "second"):
-        folder = tmp_path / attempt
-        done = run_search(ROOT, "--reduced", "--trials", 3, "--start", RECORD, "--out",
-                          folder / "opamp.toml", "--work", folder / "work", "--table",
-                          folder / "trials.csv")
-        assert done.returncode == 0, done.stderr
-        texts.append(((folder / "opamp.toml").read_text(),
-                      (folder / "trials.csv").read_text().split("\n", 1)[1]))
-    assert texts[0] == texts[1]
+        trials = search.search(SHORT, start, tmp_path / attempt, log=lambda line: None)
+        chosen = search.pick(trials)
+        lines = search.record_lines(chosen, SHORT.trials, SHORT, search.SEED, "designs/opamp.toml")
+        table = search.write_table(trials, start, tmp_path / attempt / "trials.csv", "the test")
+        found.append((opamp.record_text(chosen.design, "opamp.toml", "short search", lines),
+                      table.read_text()))
+    assert found[0] == found[1]
+    assert len(search.read_table(tmp_path / "first" / "trials.csv")) == SHORT.trials
 
 
 def project_copy(target):
@@ -358,18 +373,27 @@ def project_copy(target):
 
 @pytest.fixture(scope="module")
 def reduced(tmp_path_factory):
-    """The reduced run as committed, and with the objective's sign flipped."""
-    runs = {}
+    """The reduced run as committed, and with the objective's sign flipped.
+
+    The two runs go side by side, so that each fills the other's idle core
+    while a trial's last run ends.
+    """
+    roots, started = {}, {}
     for name, patched in (("unpatched", False), ("flipped", True)):
         root = project_copy(tmp_path_factory.mktemp(name) / "project")
         if patched:
             applied = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=root,
                                      capture_output=True, text=True)
             assert applied.returncode == 0, applied.stdout + applied.stderr
-        done = run_search(root, "--reduced", "--start", "designs/opamp.toml", "--out",
-                          "designs/opamp.toml", "--work", "build/search_reduced", "--table",
-                          "build/search_reduced/trials.csv")
-        assert done.returncode == 0, done.stderr
+        roots[name] = root
+        started[name] = start_search(root, "--reduced", "--start", "designs/opamp.toml", "--out",
+                                     "designs/opamp.toml", "--work", "build/search_reduced",
+                                     "--table", "build/search_reduced/trials.csv")
+    runs = {}
+    for name, process in started.items():
+        _, errors = process.communicate()
+        assert process.returncode == 0, errors
+        root = roots[name]
         runs[name] = chosen_row(root / "designs" / "opamp.toml",
                                 root / "build" / "search_reduced" / "trials.csv")
     return runs
@@ -419,7 +443,8 @@ def test_bad_tables_fail(case, message):
 def test_command_line_stops_on_a_bad_start(tmp_path):
     bad = tmp_path / "opamp.toml"
     bad.write_text("[opamp]\nibias_ua = 10\n")
-    done = run_search(ROOT, "--start", bad, "--out", tmp_path / "out.toml", "--work", tmp_path / "work")
-    assert done.returncode == 1
-    assert done.stderr.startswith("search: ") and "Traceback" not in done.stderr
+    code, errors = run_search(ROOT, "--start", bad, "--out", tmp_path / "out.toml", "--work",
+                              tmp_path / "work")
+    assert code == 1
+    assert errors.startswith("search: ") and "Traceback" not in errors
     assert not (tmp_path / "out.toml").exists()
