@@ -35,9 +35,10 @@ means the op-amp extracted with capacitance only (parasitics "c"), on which
 CI signs off. The run with wire resistance (``signoff run
 signoff/opamp.toml -D parasitics=rc``) stands outside CI as the row
 tool:ngspice:rc-extraction of signoff/pending, and no figure below comes
-from it. Its run on 2026-12-25 met all 23 binding rows, with the least
-phase margin at 57.30 deg and the least loop crossing at 22.52 MHz
-(README, section 2).
+from it. Its run on the first cut on 2026-12-25 met all 23 binding rows,
+with the least phase margin at 57.30 deg and the least loop crossing at
+22.52 MHz, and its run on the searched record on 2026-12-26 met them too,
+at 57.29 deg and 32.61 MHz (README, section 2).
 
 .. list-table::
    :header-rows: 1
