@@ -20,7 +20,7 @@ GDS        := $(PRIMITIVES:%=build/gds/%.gds)
 NETLISTS   := $(PRIMITIVES:%=cells/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages layout netlists tables size search datasheet check check-layout check-layout-opamp check-resistors test pytest signoff clean
+.PHONY: all packages layout netlists tables size search datasheet check check-layout check-layout-opamp check-resistors check-latchup check-latchup-opamp check-spacing check-spacing-opamp test pytest signoff clean
 
 all: packages layout netlists
 
@@ -127,7 +127,7 @@ datasheet: netlists $(PICTURE)
 # record names the checks: the op-amp's adds the bias array's centroids.
 EXTRACTED := $(PRIMITIVES:%=build/extracted/%.spice)
 
-check: check-layout check-resistors
+check: check-layout check-resistors check-latchup check-spacing
 
 check-layout: all
 	$(PYTHON) -m overtrim.checks.layout $(RECORD) $(GDS)
@@ -135,6 +135,20 @@ check-layout: all
 
 check-layout-opamp: build/gds/opamp.gds
 	$(PYTHON) -m overtrim.checks.layout designs/opamp.toml build/gds/opamp.gds
+
+# LU.b and the space beside wide metal lines, measured again by own scripts
+# on every layout that make builds
+check-latchup: all
+	$(PYTHON) -m overtrim.checks.latchup $(GDS) build/gds/opamp.gds
+
+check-latchup-opamp: build/gds/opamp.gds
+	$(PYTHON) -m overtrim.checks.latchup build/gds/opamp.gds
+
+check-spacing: all
+	$(PYTHON) -m overtrim.checks.spacing $(GDS) build/gds/opamp.gds
+
+check-spacing-opamp: build/gds/opamp.gds
+	$(PYTHON) -m overtrim.checks.spacing build/gds/opamp.gds
 
 check-resistors: all
 	$(SIGNOFF) extract signoff/primitives.toml $(PRIMITIVES)
@@ -152,6 +166,8 @@ test: all
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory check-layout || status=1; \
 	$(MAKE) --no-print-directory check-resistors || status=1; \
+	$(MAKE) --no-print-directory check-latchup || status=1; \
+	$(MAKE) --no-print-directory check-spacing || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 

@@ -3,18 +3,17 @@
 # ============================================================================
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
 
+from overtrim.layout import kit
+
 WIDTH   = 800
 MARGIN  = 0.02
 TALLEST = 2.0
-KIT     = Path("ihp-sg13g2") / "libs.tech" / "klayout"
-LAYERS  = Path("tech") / "sg13g2.lyp"
 
 
 class PictureError(ValueError):
@@ -58,17 +57,15 @@ def outline(gds):
 # Picture
 # ---------------------------------------------------------------------------
 def layer_properties(given=None):
-    """The kit's layer properties file, from KLAYOUT_PATH or PDK_ROOT."""
-    if given:
-        candidates = [Path(given)]
-    else:
-        roots = [Path(os.environ["KLAYOUT_PATH"])] if os.environ.get("KLAYOUT_PATH") else []
-        roots.append(Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / KIT)
-        candidates = [root / LAYERS for root in roots]
-    for path in candidates:
-        if path.is_file():
-            return path
-    raise PictureError(f"no layer properties file at {', '.join(map(str, candidates))}")
+    """The layer properties file given, or the kit's."""
+    if not given:
+        try:
+            return kit.layer_table()
+        except kit.KitError as error:
+            raise PictureError(str(error)) from None
+    if not Path(given).is_file():
+        raise PictureError(f"no layer properties file at {given}")
+    return Path(given)
 
 
 def frame(box, width):

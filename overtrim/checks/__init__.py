@@ -37,10 +37,22 @@ def main(argv, program, description, check, unreadable):
         print(f"error {error}", file=sys.stderr)
         return 2
 
+    return _each(options.inputs, lambda path: check(design, path), unreadable)
+
+
+def main_layouts(argv, program, description, check, unreadable):
+    """Run check(path) on every layout given, with the statuses of main; no record is read."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {program}", description=description)
+    parser.add_argument("inputs", nargs="+", metavar="gds")
+    options = parser.parse_args(argv)
+    return _each(options.inputs, check, unreadable)
+
+
+def _each(inputs, check, unreadable):
     status = 0
-    for path in options.inputs:
+    for path in inputs:
         try:
-            passed, lines = check(design, path)
+            passed, lines = check(path)
         except unreadable as error:
             print(f"error {error}", file=sys.stderr)
             status = 2

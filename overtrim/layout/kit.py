@@ -2,49 +2,67 @@
 # kit.py    SG13G2 layers, rules and PCell placement
 # ============================================================================
 
+import os
+from pathlib import Path
+from xml.etree import ElementTree
+
 import klayout.db as db
 
 TECHNOLOGY = "sg13g2"
 LIBRARY    = "SG13_dev"
 DBU        = 0.001
 
-LAYERS = {
-    "Activ":          (1, 0),
-    "GatPoly":        (5, 0),
-    "Cont":           (6, 0),
-    "nSD":            (7, 0),
-    "Metal1":         (8, 0),
-    "Metal1.pin":     (8, 2),
-    "Metal1.text":    (8, 25),
-    "Metal2":         (10, 0),
-    "Metal2.pin":     (10, 2),
-    "Metal2.text":    (10, 25),
-    "pSD":            (14, 0),
-    "Via1":           (19, 0),
-    "SalBlock":       (28, 0),
-    "Via2":           (29, 0),
-    "Metal3":         (30, 0),
-    "Metal3.pin":     (30, 2),
-    "Metal3.text":    (30, 25),
-    "NWell":          (31, 0),
-    "MIM":            (36, 0),
-    "ThickGateOx":    (44, 0),
-    "Via3":           (49, 0),
-    "Metal4":         (50, 0),
-    "Metal4.pin":     (50, 2),
-    "Metal4.text":    (50, 25),
-    "Via4":           (66, 0),
-    "Metal5":         (67, 0),
-    "Metal5.pin":     (67, 2),
-    "Metal5.text":    (67, 25),
-    "EXTBlock":       (111, 0),
-    "TopVia1":        (125, 0),
-    "TopMetal1":      (126, 0),
-    "TopMetal1.pin":  (126, 2),
-    "TopMetal1.text": (126, 25),
-    "PolyRes":        (128, 0),
-    "Vmim":           (129, 0),
-}
+# ---------------------------------------------------------------------------
+# Layers, from the kit's layer table
+# ---------------------------------------------------------------------------
+# A name alone is the drawing purpose; ".pin" and ".text" name the others.
+DRAWN_LAYERS = ["Activ", "GatPoly", "Cont", "nSD", "pSD", "SalBlock", "NWell", "MIM",
+                "ThickGateOx", "EXTBlock", "PolyRes", "Vmim", "Via1", "Via2", "Via3", "Via4",
+                "TopVia1", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
+                "TopMetal2"]
+PURPOSES     = ["pin", "text"]
+LABELLED     = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+TABLE        = Path("tech") / "sg13g2.lyp"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def layer_table():
+    """The kit's layer properties file, under KLAYOUT_PATH or else PDK_ROOT."""
+    roots = [Path(os.environ["KLAYOUT_PATH"])] if os.environ.get("KLAYOUT_PATH") else []
+    roots.append(Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2" / "libs.tech" / "klayout")
+    for root in roots:
+        if (root / TABLE).is_file():
+            return root / TABLE
+    raise KitError(f"no layer properties file {TABLE} under {', '.join(map(str, roots))}")
+
+
+def read_layers(path):
+    """Layer and datatype of each name the project draws, from a layer properties file."""
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise KitError(f"{path}: not a readable layer table ({error})") from None
+    sources = {}
+    for entry in root.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if name and source:
+            sources[name] = source
+    wanted = {name: f"{name}.drawing" for name in DRAWN_LAYERS}
+    wanted.update({f"{name}.{purpose}": f"{name}.{purpose}" for name in LABELLED for purpose in PURPOSES})
+    found = {}
+    for name, entry in wanted.items():
+        source = sources.get(entry, "")
+        numbers = source.split("@")[0].split("/")
+        if len(numbers) != 2 or not all(number.strip().isdigit() for number in numbers):
+            raise KitError(f"{path}: no layer and datatype for {entry} (read '{source}')")
+        found[name] = (int(numbers[0]), int(numbers[1]))
+    return found
+
+
+LAYERS = read_layers(layer_table())
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS   = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
