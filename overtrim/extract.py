@@ -124,14 +124,21 @@ class Trace:
 # Reading
 # ---------------------------------------------------------------------------
 
-def _read(path):
+def read_gds(path, error):
+    """A GDS file as a klayout.db layout; error(text) is raised when it is missing or unreadable."""
+    path = Path(path)
     if not path.is_file():
-        raise ExtractError(f"{path}: GDS file not found")
+        raise error(f"{path}: GDS file not found")
     layout = db.Layout()
     try:
         layout.read(str(path))
-    except (RuntimeError, OSError) as error:
-        raise ExtractError(f"{path}: not a readable layout ({error})") from None
+    except (RuntimeError, OSError) as reason:
+        raise error(f"{path}: not a readable layout ({str(reason).splitlines()[0]})") from None
+    return layout
+
+
+def _read(path):
+    layout = read_gds(path, ExtractError)
     if layout.cells() == 0:
         raise ExtractError(f"{path}: layout holds no cells")
     return layout

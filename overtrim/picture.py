@@ -6,9 +6,9 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
+from overtrim import checks
 from overtrim.layout import kit
 
 WIDTH   = 800
@@ -25,24 +25,7 @@ class PictureError(ValueError):
 # ---------------------------------------------------------------------------
 def read(gds):
     """The layout of a GDS and its single top cell."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise PictureError(f"{gds}: not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PictureError(f"{gds}: not readable as a layout ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if not tops:
-        raise PictureError(f"{gds}: no top cell")
-    if len(tops) > 1:
-        raise PictureError(f"{gds}: {len(tops)} top cells ({', '.join(sorted(cell.name for cell in tops))}), "
-                           f"expected one")
-    top = tops[0]
-    if top.bbox().empty():
-        raise PictureError(f"{gds}: top cell {top.name} is empty")
-    return layout, top
+    return checks.read_top(gds, PictureError)
 
 
 def outline(gds):

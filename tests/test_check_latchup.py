@@ -225,8 +225,8 @@ def two_tops(path):
 BAD = {
     "missing":  (lambda path: path,                            "GDS file not found"),
     "garbage":  (garbage,                                      "not a readable layout"),
-    "no_cell":  (no_cell,                                      "empty layout, no top cell"),
-    "empty":    (lambda path: Drawing("empty").write(path),    "empty layout, cell empty"),
+    "no_cell":  (no_cell,                                      "layout holds no top cell"),
+    "empty":    (lambda path: Drawing("empty").write(path),    "layout holds no shapes"),
     "no_activ": (no_activ,                                     "no Activ layer"),
     "two_tops": (two_tops,                                     "2 top cells"),
 }

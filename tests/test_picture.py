@@ -55,8 +55,8 @@ def test_outline_is_the_bounding_box(tmp_path):
     (lambda path: path,                                       "not found"),
     (lambda path: gds(path, cells=()),                        "no top cell"),
     (lambda path: gds(path, cells=("opamp", "spare")),        "2 top cells"),
-    (lambda path: gds(path, shapes=False),                    "is empty"),
-    (lambda path: path.write_text("not a layout\n") and path, "not readable"),
+    (lambda path: gds(path, shapes=False),                    "holds no shapes"),
+    (lambda path: path.write_text("not a layout\n") and path, "not a readable layout"),
 ])
 def test_bad_gds_fails(tmp_path, make, message):
     path = make(tmp_path / "opamp.gds")

@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from overtrim import opamp, record
+from overtrim import extract, opamp, record
 
 
 def load(path):
@@ -62,3 +62,18 @@ def _each(inputs, check, unreadable):
         if not passed and status == 0:
             status = 1
     return status
+
+
+def read_top(path, error):
+    """The layout of a GDS and its one top cell, which holds shapes; error(text) is raised otherwise."""
+    layout = extract.read_gds(path, error)
+    tops = layout.top_cells()
+    if not tops:
+        raise error(f"{path}: layout holds no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise error(f"{path}: {len(tops)} top cells ({names}), one expected")
+    top = tops[0]
+    if top.bbox().empty():
+        raise error(f"{path}: layout holds no shapes (top cell {top.name})")
+    return layout, top

@@ -6,7 +6,6 @@ import heapq
 import itertools
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 import numpy as np
@@ -68,25 +67,7 @@ def read(path):
     The regions read their shapes from the layout on demand, so the caller
     must hold the layout while it uses them.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: GDS file not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"{path}: not a readable layout ({error})") from None
-
-    tops = layout.top_cells()
-    if not tops:
-        raise InputError(f"{path}: empty layout, no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise InputError(f"{path}: {len(tops)} top cells ({names}), one expected")
-    top = tops[0]
-    if top.bbox().empty():
-        raise InputError(f"{path}: empty layout, cell {top.name} holds no shapes")
-
+    layout, top = checks.read_top(path, InputError)
     regions = {}
     for name in (LAYER, "pSD", "NWell"):
         index = layout.find_layer(*LAYERS[name])

@@ -4,7 +4,6 @@
 
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
@@ -98,25 +97,7 @@ class Result:
 # ---------------------------------------------------------------------------
 
 def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: GDS file not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except (RuntimeError, OSError) as error:
-        raise InputError(f"{path}: not a readable layout ({error})") from None
-
-    tops = layout.top_cells()
-    if not tops:
-        raise InputError(f"{path}: layout holds no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise InputError(f"{path}: {len(tops)} top cells ({names}), one is checked per file")
-    top = tops[0]
-    if all(top.begin_shapes_rec(index).at_end() for index in layout.layer_indexes()):
-        raise InputError(f"{path}: layout holds no shapes")
-    return layout, top
+    return checks.read_top(path, InputError)
 
 
 def _dbu(value, dbu, path):
