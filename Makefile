@@ -20,7 +20,7 @@ GDS        := $(PRIMITIVES:%=build/gds/%.gds)
 NETLISTS   := $(PRIMITIVES:%=cells/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages layout netlists tables size search datasheet check check-layout check-layout-opamp check-resistors check-latchup check-latchup-opamp check-spacing check-spacing-opamp test pytest signoff clean
+.PHONY: all packages layout netlists tables size search datasheet check check-layout check-layout-opamp check-layout-tia check-resistors check-latchup check-latchup-opamp check-latchup-tia check-spacing check-spacing-opamp check-spacing-tia test pytest signoff clean
 
 all: packages layout netlists
 
@@ -36,9 +36,9 @@ packages:
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
 	@$(PYTHON) -c "import $(IMPORTS)"
 
-layout: $(GDS) build/gds/opamp.gds
+layout: $(GDS) build/gds/opamp.gds build/gds/tia.gds
 
-netlists: $(NETLISTS) cells/opamp.spice
+netlists: $(NETLISTS) cells/opamp.spice cells/tia.spice
 
 # The kit's PCell library writes a preprocessed module into the temporary
 # folder under a fixed name, so each klayout run gets a folder of its own:
@@ -92,22 +92,57 @@ build/gds/opamp.gds: designs/opamp.toml $(SOURCES) | packages
 	TMPDIR=$$tmp $(KLAYOUT) -zz -r overtrim/layout/build.py -rd design=designs/opamp.toml -rd cell=opamp -rd out=$@; \
 	status=$$?; rm -rf $$tmp; exit $$status
 
+# ---------------------------------------------------------------------------
+# TIA
+# ---------------------------------------------------------------------------
+# The TIA places the op-amp whole, so it follows both records.
+cells/tia.spice: designs/tia.toml designs/opamp.toml $(SOURCES) | packages
+	$(PYTHON) -m overtrim.tia designs/tia.toml --out cells
+
+build/gds/tia.gds: designs/tia.toml designs/opamp.toml $(SOURCES) | packages
+	@mkdir -p $(@D)
+	@tmp=$$(mktemp -d) && \
+	echo "$(KLAYOUT) -zz -r overtrim/layout/build.py -rd design=designs/tia.toml -rd cell=tia -rd out=$@" && \
+	TMPDIR=$$tmp $(KLAYOUT) -zz -r overtrim/layout/build.py -rd design=designs/tia.toml -rd cell=tia -rd out=$@; \
+	status=$$?; rm -rf $$tmp; exit $$status
+
+# ---------------------------------------------------------------------------
+# Datasheets
+# ---------------------------------------------------------------------------
 # The datasheet's pre-layout column is read from signoff's own values of
 # every bench on the schematic, and its post-layout column from the same
 # benches on the netlist that signoff extracts from the layout. An unmet row
 # makes signoff sim exit non-zero, so both runs go on and the datasheet is
 # written with the row marked, and the target fails at the end. A run that
 # gave no value for a row leaves it out of values.csv, which the datasheet
-# refuses, and old values are removed first so that none is read again.
+# refuses, and old values are removed first so that none is read again. The
+# TIA's trim codes are read from the run logs beside values.csv, each of
+# which must give the zt_error_pct of values.csv.
+.PHONY: datasheet-opamp datasheet-tia
+
 BENCHES_OPAMP := loop loop_cm slew supply cmrr psrr noise trim
 DATASHEET_RUN := signoff sim signoff/opamp.toml $(BENCHES_OPAMP) --schematic --out build/datasheet
 EXTRACTED_RUN := signoff sim signoff/opamp.toml $(BENCHES_OPAMP) --out build/datasheet_extracted
 PICTURE       := doc/opamp_layout.png
 
+BENCHES_TIA       := tia_supply tia_trim tia_step
+DATASHEET_TIA_RUN := signoff sim signoff/tia.toml $(BENCHES_TIA) --schematic --out build/datasheet_tia
+EXTRACTED_TIA_RUN := signoff sim signoff/tia.toml $(BENCHES_TIA) --out build/datasheet_tia_extracted
+PICTURE_TIA       := doc/tia_layout.png
+
+# The TIA's values go beside its datasheet into the tests, which hold the
+# committed datasheet to them.
+TIA_RUN_VALUES    := tests/cases/datasheet/tia_run
+
 $(PICTURE): build/gds/opamp.gds overtrim/picture.py | packages
 	$(PYTHON) -m overtrim.picture $< $@
 
-datasheet: netlists $(PICTURE)
+$(PICTURE_TIA): build/gds/tia.gds overtrim/picture.py | packages
+	$(PYTHON) -m overtrim.picture $< $@
+
+datasheet: datasheet-opamp datasheet-tia
+
+datasheet-opamp: netlists $(PICTURE)
 	@rm -f build/datasheet/spec/values.csv build/datasheet_extracted/spec/values.csv
 	@status=0; \
 	echo "$(DATASHEET_RUN)"; $(DATASHEET_RUN) || status=1; \
@@ -119,12 +154,26 @@ datasheet: netlists $(PICTURE)
 	  --layout build/gds/opamp.gds --picture $(PICTURE) --out doc/opamp.rst || exit 1; \
 	exit $$status
 
+datasheet-tia: netlists $(PICTURE_TIA)
+	@rm -f build/datasheet_tia/spec/values.csv build/datasheet_tia_extracted/spec/values.csv
+	@status=0; \
+	echo "$(DATASHEET_TIA_RUN)"; $(DATASHEET_TIA_RUN) || status=1; \
+	echo "$(EXTRACTED_TIA_RUN)"; $(EXTRACTED_TIA_RUN) || status=1; \
+	$(PYTHON) -m overtrim.datasheet signoff/tia.toml build/datasheet_tia/spec/values.csv \
+	  --command "$(DATASHEET_TIA_RUN)" \
+	  --extracted build/datasheet_tia_extracted/spec/values.csv \
+	  --extracted-command "$(EXTRACTED_TIA_RUN)" \
+	  --layout build/gds/tia.gds --picture $(PICTURE_TIA) --out doc/tia.rst || exit 1; \
+	cp build/datasheet_tia/spec/values.csv $(TIA_RUN_VALUES)/schematic.csv && \
+	cp build/datasheet_tia_extracted/spec/values.csv $(TIA_RUN_VALUES)/extracted.csv || exit 1; \
+	exit $$status
+
 # ---------------------------------------------------------------------------
 # Own checks
 # ---------------------------------------------------------------------------
 # Guard rings and pair centroids on the GDS, and rppd sizes on the netlists
 # that signoff extracts, because LVS does not compare resistor bodies. The
-# record names the checks: the op-amp's adds the bias array's centroids.
+# record names the checks: the op-amp's and the TIA's add the bias array's centroids.
 EXTRACTED := $(PRIMITIVES:%=build/extracted/%.spice)
 
 check: check-layout check-resistors check-latchup check-spacing
@@ -132,44 +181,53 @@ check: check-layout check-resistors check-latchup check-spacing
 check-layout: all
 	$(PYTHON) -m overtrim.checks.layout $(RECORD) $(GDS)
 	$(PYTHON) -m overtrim.checks.layout designs/opamp.toml build/gds/opamp.gds
+	$(PYTHON) -m overtrim.checks.layout designs/tia.toml build/gds/tia.gds
 
+# The single-cell targets run quietly, because signoff's faults match words
+# in their output, and make's echo of a command holds the check's name.
 check-layout-opamp: build/gds/opamp.gds
-	$(PYTHON) -m overtrim.checks.layout designs/opamp.toml build/gds/opamp.gds
+	@$(PYTHON) -m overtrim.checks.layout designs/opamp.toml build/gds/opamp.gds
+
+check-layout-tia: build/gds/tia.gds
+	@$(PYTHON) -m overtrim.checks.layout designs/tia.toml build/gds/tia.gds
 
 # LU.b and the space beside wide metal lines, measured again by own scripts
 # on every layout that make builds
 check-latchup: all
-	$(PYTHON) -m overtrim.checks.latchup $(GDS) build/gds/opamp.gds
+	$(PYTHON) -m overtrim.checks.latchup $(GDS) build/gds/opamp.gds build/gds/tia.gds
 
 check-latchup-opamp: build/gds/opamp.gds
-	$(PYTHON) -m overtrim.checks.latchup build/gds/opamp.gds
+	@$(PYTHON) -m overtrim.checks.latchup build/gds/opamp.gds
+
+check-latchup-tia: build/gds/tia.gds
+	@$(PYTHON) -m overtrim.checks.latchup build/gds/tia.gds
 
 check-spacing: all
-	$(PYTHON) -m overtrim.checks.spacing $(GDS) build/gds/opamp.gds
+	$(PYTHON) -m overtrim.checks.spacing $(GDS) build/gds/opamp.gds build/gds/tia.gds
 
 check-spacing-opamp: build/gds/opamp.gds
-	$(PYTHON) -m overtrim.checks.spacing build/gds/opamp.gds
+	@$(PYTHON) -m overtrim.checks.spacing build/gds/opamp.gds
+
+check-spacing-tia: build/gds/tia.gds
+	@$(PYTHON) -m overtrim.checks.spacing build/gds/tia.gds
 
 check-resistors: all
 	$(SIGNOFF) extract signoff/primitives.toml $(PRIMITIVES)
 	$(PYTHON) -m overtrim.checks.resistors $(RECORD) $(EXTRACTED)
 	$(SIGNOFF) extract signoff/opamp.toml opamp
 	$(PYTHON) -m overtrim.checks.resistors designs/opamp.toml build/extracted/opamp.spice
+	$(SIGNOFF) extract signoff/tia.toml tia
+	$(PYTHON) -m overtrim.checks.resistors designs/tia.toml build/extracted/tia.spice
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 # Every step is run even after a failure, and the target fails at the end
-# if pytest, an own check or any sign-off run failed.
+# if pytest, an own check or any sign-off run failed. pytest keeps about one
+# core busy, so it runs beside the own checks and sign-off, two jobs at a
+# time, and each job's output is printed whole when it ends.
 test: all
-	@status=0; \
-	$(MAKE) --no-print-directory pytest || status=1; \
-	$(MAKE) --no-print-directory check-layout || status=1; \
-	$(MAKE) --no-print-directory check-resistors || status=1; \
-	$(MAKE) --no-print-directory check-latchup || status=1; \
-	$(MAKE) --no-print-directory check-spacing || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
-	exit $$status
+	@$(MAKE) --no-print-directory --keep-going --jobs=2 --output-sync=target pytest check signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

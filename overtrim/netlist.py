@@ -49,13 +49,10 @@ def subcircuit(plan, source):
 def write(record_path, out_dir, cells=None):
     design = record.load(record_path)
     names = cells or list(design)
-    written = []
-    for cell in names:
-        plan = primitives.plan(design, cell)
-        target = Path(out_dir) / f"{cell}.spice"
-        target.write_text(subcircuit(plan, Path(record_path).as_posix()))
-        written.append(target)
-    return written
+    plans = [primitives.plan(design, cell) for cell in names]
+    source = Path(record_path).as_posix()
+    return [record.write_file(out_dir, f"{cell}.spice", subcircuit(plan, source))
+            for cell, plan in zip(names, plans)]
 
 
 def main(argv=None):
@@ -64,13 +61,7 @@ def main(argv=None):
     parser.add_argument("--out", default="cells")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_intermixed_args(argv)
-    try:
-        for path in write(args.record, args.out, args.cells):
-            print(path)
-    except record.RecordError as error:
-        print(f"netlist: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return record.command("netlist", lambda: write(args.record, args.out, args.cells), args.out)
 
 
 if __name__ == "__main__":

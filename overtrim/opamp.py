@@ -9,8 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from overtrim import primitives, record
-from overtrim.primitives import (GRID, MIN_FINGER, MIN_LENGTH, MODELS, PLATE_MIN, RPPD_MIN_L,
-                                 RPPD_MIN_W, _on_grid)
+from overtrim.primitives import (GRID, MAX_GATES, MAX_LENGTH, MIN_FINGER, MIN_LENGTH, MODELS,
+                                 PLATE_MAX, PLATE_MIN, RPPD_MAX, RPPD_MIN_L, RPPD_MIN_W, _on_grid,
+                                 check_span)
 from overtrim.record import RecordError
 
 CELL  = "opamp"
@@ -149,7 +150,7 @@ class Design:
 # ---------------------------------------------------------------------------
 # Record checks
 # ---------------------------------------------------------------------------
-def _number(path, where, entry, key, integer=False):
+def read_number(path, where, entry, key, integer=False):
     if key not in entry:
         raise RecordError(f"{path}: [{where}] has no '{key}'")
     value = entry[key]
@@ -162,32 +163,41 @@ def _number(path, where, entry, key, integer=False):
     return value
 
 
-def _grid(path, where, key, value):
+def check_grid(path, where, key, value):
     if not _on_grid(value):
         raise RecordError(f"{path}: [{where}] {key} = {value:g} is off the {GRID} um grid")
 
 
-def _keys(path, where, entry, known):
+def check_keys(path, where, entry, known):
     unknown = sorted(set(entry) - known)
     if unknown:
         raise RecordError(f"{path}: [{where}] has unknown keys {', '.join(unknown)}")
 
 
-def _device(path, name, entry, kind=None, where=None):
+def read_device(path, name, entry, kind=None, where=None):
     where = where or f"opamp.{name}"
     kind = kind or DEVICES[name][0]
     if not isinstance(entry, dict):
         raise RecordError(f"{path}: [{where}] is not a table")
-    _keys(path, where, entry, DEVICE_KEYS)
+    check_keys(path, where, entry, DEVICE_KEYS)
     if entry.get("type") != kind:
         raise RecordError(f"{path}: [{where}] type = {entry.get('type')!r}, {name} is {kind}")
-    w = _number(path, where, entry, "w")
-    l = _number(path, where, entry, "l")
-    ng = _number(path, where, entry, "ng", integer=True)
-    units = _number(path, where, entry, "units", integer=True)
-    _grid(path, where, "w", w)
-    _grid(path, where, "finger width", w / ng)
-    _grid(path, where, "l", l)
+    w = read_number(path, where, entry, "w")
+    l = read_number(path, where, entry, "l")
+    ng = read_number(path, where, entry, "ng", integer=True)
+    units = read_number(path, where, entry, "units", integer=True)
+    if ng > MAX_GATES:
+        raise RecordError(f"{path}: [{where}] ng = {ng} is above {MAX_GATES}, "
+                          f"the kit's PCell maximum")
+    if l > MAX_LENGTH + 1e-9:
+        raise RecordError(f"{path}: [{where}] l = {l} um is above {MAX_LENGTH:g} um, "
+                          f"the kit's PCell maximum")
+    check_span(f"{path}: [{where}]", f"units = {units} folded into {MOST_ROWS} rows",
+               math.ceil(units / MOST_ROWS) * ng * l)
+    check_span(f"{path}: [{where}]", f"fingers of w / ng = {w / ng:g} um", w / ng)
+    check_grid(path, where, "w", w)
+    check_grid(path, where, "finger width", w / ng)
+    check_grid(path, where, "l", l)
     if w / ng < MIN_FINGER - 1e-9:
         raise RecordError(f"{path}: [{where}] finger width {w / ng:g} um is below {MIN_FINGER} um")
     if l < MIN_LENGTH[kind] - 1e-9:
@@ -195,25 +205,29 @@ def _device(path, name, entry, kind=None, where=None):
     return Device(name, kind, float(w), float(l), ng, units)
 
 
-def _rppd(path, where, entry):
-    w = _number(path, where, entry, "w")
-    l = _number(path, where, entry, "l")
+def read_rppd(path, where, entry):
+    w = read_number(path, where, entry, "w")
+    l = read_number(path, where, entry, "l")
     for key, value, least in (("w", w, RPPD_MIN_W), ("l", l, RPPD_MIN_L)):
-        _grid(path, where, key, value)
+        check_grid(path, where, key, value)
         if value < least - 1e-9:
             raise RecordError(f"{path}: [{where}] {key} = {value} um is below {least} um")
-    return float(w), float(l), _number(path, where, entry, "segments", integer=True)
+        if value > RPPD_MAX + 1e-9:
+            raise RecordError(f"{path}: [{where}] {key} = {value} um is above {RPPD_MAX:g} um, "
+                              f"the kit's PCell maximum")
+    return float(w), float(l), read_number(path, where, entry, "segments", integer=True)
 
 
-def _weights(path, entry):
+def read_weights(path, where, entry, pin):
+    """A binary bit-to-weight table, one weight a bit from pin 0."""
     weights = entry.get("weights")
-    if (not isinstance(weights, list) or len(weights) != TRIM_BITS
+    if (not isinstance(weights, list) or len(weights) != len(WEIGHTS)
             or any(isinstance(weight, bool) or not isinstance(weight, int) or weight < 1
                    for weight in weights)):
-        raise RecordError(f"{path}: [opamp.trim] weights = {weights!r} must be a list of "
-                          f"{TRIM_BITS} positive whole numbers, one a bit from TRIM0")
+        raise RecordError(f"{path}: [{where}] weights = {weights!r} must be a list of "
+                          f"{len(WEIGHTS)} positive whole numbers, one a bit from {pin}0")
     if sorted(weights) != WEIGHTS:
-        raise RecordError(f"{path}: [opamp.trim] weights = {weights!r} must hold each of "
+        raise RecordError(f"{path}: [{where}] weights = {weights!r} must hold each of "
                           f"{', '.join(map(str, WEIGHTS))} once")
     return tuple(weights)
 
@@ -229,8 +243,8 @@ def _trim(path, top):
     entry = top.get("trim")
     if not isinstance(entry, dict):
         raise RecordError(f"{path}: no [opamp.trim] (trim DAC weights, code and sizes)")
-    _keys(path, "opamp.trim", entry, TRIM_KEYS)
-    weights = _weights(path, entry)
+    check_keys(path, "opamp.trim", entry, TRIM_KEYS)
+    weights = read_weights(path, "opamp.trim", entry, "TRIM")
     code = entry.get("code")
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** TRIM_BITS:
         raise RecordError(f"{path}: [opamp.trim] code = {code!r} must be a whole number "
@@ -239,7 +253,7 @@ def _trim(path, top):
     for name, (kind, role) in TRIM_DEVICES.items():
         if name not in entry:
             raise RecordError(f"{path}: no [opamp.trim.{name}] ({role})")
-        devices[name] = _device(path, name, entry[name], kind, f"opamp.trim.{name}")
+        devices[name] = read_device(path, name, entry[name], kind, f"opamp.trim.{name}")
     for name, count in unit_counts(weights).items():
         if devices[name].units != count:
             raise RecordError(f"{path}: [opamp.trim.{name}] units = {devices[name].units}, "
@@ -249,8 +263,8 @@ def _trim(path, top):
         raise RecordError(f"{path}: the trim copy and tail must share one unit device")
     if not isinstance(entry.get("rd"), dict):
         raise RecordError(f"{path}: no [opamp.trim.rd] (drive resistor)")
-    _keys(path, "opamp.trim.rd", entry["rd"], RD_KEYS)
-    rd_w, rd_l, rd_segments = _rppd(path, "opamp.trim.rd", entry["rd"])
+    check_keys(path, "opamp.trim.rd", entry["rd"], RD_KEYS)
+    rd_w, rd_l, rd_segments = read_rppd(path, "opamp.trim.rd", entry["rd"])
     return Trim(weights=weights, code=code, rd_w=rd_w, rd_l=rd_l, rd_segments=rd_segments,
                 **devices)
 
@@ -258,12 +272,12 @@ def _trim(path, top):
 def load(path):
     path = Path(path)
     top = record.cell_entry(record.load(path), CELL, path)
-    _keys(path, CELL, top, TOP_KEYS | set(DEVICES) | {"cc", "rz", "trim"})
+    check_keys(path, CELL, top, TOP_KEYS | set(DEVICES) | {"cc", "rz", "trim"})
     devices = {}
     for name in DEVICES:
         if name not in top:
             raise RecordError(f"{path}: no [opamp.{name}] ({DEVICES[name][1]})")
-        devices[name] = _device(path, name, top[name])
+        devices[name] = read_device(path, name, top[name])
     for first, second in MATCHED:
         a, b = devices[first], devices[second]
         if (a.w, a.l, a.ng, a.units) != (b.w, b.l, b.ng, b.units):
@@ -274,19 +288,40 @@ def load(path):
     for name, keys in (("cc", CC_KEYS), ("rz", RZ_KEYS)):
         if not isinstance(top.get(name), dict):
             raise RecordError(f"{path}: no [opamp.{name}]")
-        _keys(path, f"opamp.{name}", top[name], keys)
+        check_keys(path, f"opamp.{name}", top[name], keys)
     cc, rz = top["cc"], top["rz"]
-    side = _number(path, "opamp.cc", cc, "side")
+    side = read_plate(path, "opamp.cc", cc)
+    rz_w, rz_l, rz_segments = read_rppd(path, "opamp.rz", rz)
+    design = Design(devices=devices,
+                    cc_side=side,
+                    cc_units=read_number(path, "opamp.cc", cc, "units", integer=True),
+                    rz_w=rz_w, rz_l=rz_l, rz_segments=rz_segments,
+                    ibias_ua=float(read_number(path, "opamp", top, "ibias_ua")),
+                    trim=_trim(path, top))
+    check_drawn(path, design)
+    return design
+
+
+def read_plate(path, where, entry):
+    """A cap_cmim unit's side, within the kit's plate sizes."""
+    side = read_number(path, where, entry, "side")
     if side < PLATE_MIN - 1e-9:
-        raise RecordError(f"{path}: [opamp.cc] side = {side} um is below {PLATE_MIN} um")
-    rz_w, rz_l, rz_segments = _rppd(path, "opamp.rz", rz)
-    _grid(path, "opamp.cc", "side", side)
-    return Design(devices=devices,
-                  cc_side=float(side),
-                  cc_units=_number(path, "opamp.cc", cc, "units", integer=True),
-                  rz_w=rz_w, rz_l=rz_l, rz_segments=rz_segments,
-                  ibias_ua=float(_number(path, "opamp", top, "ibias_ua")),
-                  trim=_trim(path, top))
+        raise RecordError(f"{path}: [{where}] side = {side} um is below {PLATE_MIN} um")
+    if side > PLATE_MAX + 1e-9:
+        raise RecordError(f"{path}: [{where}] side = {side} um is above {PLATE_MAX:g} um, "
+                          f"the kit's largest MIM plate (Mim.g)")
+    check_grid(path, where, "side", side)
+    return float(side)
+
+
+def check_drawn(path, design):
+    """Refuse a design that the layout's arrays cannot hold, as its plans and M6's row say."""
+    m6 = design.devices["m6"]
+    try:
+        primitive_record(design)
+        check_span("driver_n", "the gates of a row", (m6.units + 2) * m6.ng * m6.l)
+    except RecordError as error:
+        raise RecordError(f"{path}: as laid out, {error}") from None
 
 
 # ---------------------------------------------------------------------------
@@ -391,12 +426,12 @@ def record_text(design, name, title, generated, rz_note=None):
 # ---------------------------------------------------------------------------
 # Netlist
 # ---------------------------------------------------------------------------
-def _um(value):
+def um(value):
     return f"{value:g}u"
 
 
-def _instances(lines, prefix, count, nets, device):
-    size = f"w={_um(device.w)} l={_um(device.l)} ng={device.ng}"
+def instances(lines, prefix, count, nets, device):
+    size = f"w={um(device.w)} l={um(device.l)} ng={device.ng}"
     for unit in range(1, count + 1):
         lines.append(f"{prefix}_{unit} {' '.join(nets)} {device.model} {size}")
 
@@ -408,29 +443,29 @@ def _role(name, device):
 def trim_lines(trim):
     """The trim DAC's instances: drive, then each bit's pairs, switches and inverter."""
     lines = [_role("copy", trim.copy)]
-    _instances(lines, "XTCOPY", trim.copy.units, ("VP", "IBIAS", "VDD", "VDD"), trim.copy)
+    instances(lines, "XTCOPY", trim.copy.units, ("VP", "IBIAS", "VDD", "VDD"), trim.copy)
     lines.append(f"* trim drive {trim.rd_segments} x rppd {trim.rd_w:g}/{trim.rd_l:g} um in series")
     for segment in range(1, trim.rd_segments + 1):
         low = "VP" if segment == 1 else f"RD{segment - 1}"
         high = "VN" if segment == trim.rd_segments else f"RD{segment}"
-        lines.append(f"XTRD_{segment} {low} {high} VSS rppd w={_um(trim.rd_w)} l={_um(trim.rd_l)}")
+        lines.append(f"XTRD_{segment} {low} {high} VSS rppd w={um(trim.rd_w)} l={um(trim.rd_l)}")
     lines.append(_role("diode", trim.diode))
-    _instances(lines, "XTDIODE", trim.diode.units, ("VN", "VN", "VSS", "VSS"), trim.diode)
+    instances(lines, "XTDIODE", trim.diode.units, ("VN", "VN", "VSS", "VSS"), trim.diode)
     low_a, low_b = ({"VP": "VN", "VN": "VP"}[rail] for rail in (HIGH_A, HIGH_B))
     for bit, weight in enumerate(trim.weights):
         high, low, source = f"TRIM{bit}", f"TRIMB{bit}", f"S{bit}"
         lines.append(f"* trim bit {bit}, {weight} unit pairs")
-        _instances(lines, f"XTT{bit}", weight, (source, "IBIAS", "VDD", "VDD"), trim.tail)
-        _instances(lines, f"XTA{bit}", weight, ("DA", f"GA{bit}", source, "VDD"), trim.aux)
-        _instances(lines, f"XTB{bit}", weight, ("X1", f"GB{bit}", source, "VDD"), trim.aux)
+        instances(lines, f"XTT{bit}", weight, (source, "IBIAS", "VDD", "VDD"), trim.tail)
+        instances(lines, f"XTA{bit}", weight, ("DA", f"GA{bit}", source, "VDD"), trim.aux)
+        instances(lines, f"XTB{bit}", weight, ("X1", f"GB{bit}", source, "VDD"), trim.aux)
         switches = [(f"GA{bit}", high, HIGH_A), (f"GA{bit}", low, low_a),
                     (f"GB{bit}", high, HIGH_B), (f"GB{bit}", low, low_b)]
-        size = f"w={_um(trim.switch.w)} l={_um(trim.switch.l)} ng={trim.switch.ng}"
+        size = f"w={um(trim.switch.w)} l={um(trim.switch.l)} ng={trim.switch.ng}"
         for index, (drain, gate, rail) in enumerate(switches, 1):
             lines.append(f"XTS{bit}_{index} {drain} {gate} {rail} VSS {trim.switch.model} {size}")
         for prefix, device, rail in (("XTIP", trim.inv_p, "VDD"), ("XTIN", trim.inv_n, "VSS")):
             lines.append(f"{prefix}{bit} {low} {high} {rail} {rail} {device.model} "
-                         f"w={_um(device.w)} l={_um(device.l)} ng={device.ng}")
+                         f"w={um(device.w)} l={um(device.l)} ng={device.ng}")
     return lines
 
 
@@ -446,15 +481,15 @@ def netlist(design, source):
     for name, (kind, role, nets) in DEVICES.items():
         device = design.devices[name]
         lines.append(f"* {name} {role}, {device.units} x {device.w:g}/{device.l:g} um")
-        _instances(lines, f"X{name.upper()}", device.units, nets, device)
+        instances(lines, f"X{name.upper()}", device.units, nets, device)
     lines.append(f"* rz {design.rz_segments} x rppd {design.rz_w:g}/{design.rz_l:g} um in series")
     for segment in range(1, design.rz_segments + 1):
         low = "X1" if segment == 1 else f"RZ{segment - 1}"
         high = "CZ" if segment == design.rz_segments else f"RZ{segment}"
-        lines.append(f"XRZ_{segment} {low} {high} VSS rppd w={_um(design.rz_w)} l={_um(design.rz_l)}")
+        lines.append(f"XRZ_{segment} {low} {high} VSS rppd w={um(design.rz_w)} l={um(design.rz_l)}")
     lines.append(f"* cc {design.cc_units} x cap_cmim {design.cc_side:g}/{design.cc_side:g} um")
     for unit in range(1, design.cc_units + 1):
-        lines.append(f"XCC_{unit} CZ OUT cap_cmim w={_um(design.cc_side)} l={_um(design.cc_side)}")
+        lines.append(f"XCC_{unit} CZ OUT cap_cmim w={um(design.cc_side)} l={um(design.cc_side)}")
     lines += trim_lines(trim)
     lines.append(f".ends {CELL}")
     return "\n".join(lines) + "\n"
@@ -467,6 +502,10 @@ def netlist(design, source):
 # whole A B B A groups, and the bias mirror is folded into five rows.
 PAIR_ROWS     = (5, 2, 1)
 MIRROR_P_ROWS = 5
+
+# No array of the block is folded into more rows than these, so a device
+# whose units fill that many rows still spans this share of them in one.
+MOST_ROWS     = max(PAIR_ROWS + (MIRROR_P_ROWS,))
 CC_SPACING    = 4.48
 CC_GROUPS     = 2
 
@@ -587,15 +626,12 @@ def primitives_text(design, source, target):
 def write_primitives(record_path, target):
     design = load(record_path)
     text = primitives_text(design, Path(record_path).as_posix(), Path(target).as_posix())
-    Path(target).write_text(text)
-    return Path(target)
+    return record.write_file(Path(target).parent, Path(target).name, text)
 
 
 def write(record_path, out_dir):
     design = load(record_path)
-    target = Path(out_dir) / f"{CELL}.spice"
-    target.write_text(netlist(design, Path(record_path).as_posix()))
-    return target
+    return record.write_file(out_dir, f"{CELL}.spice", netlist(design, Path(record_path).as_posix()))
 
 
 def main(argv=None):
@@ -605,15 +641,10 @@ def main(argv=None):
     parser.add_argument("--primitives", metavar="RECORD",
                         help="write the primitive cells' record at the op-amp's sizes instead")
     args = parser.parse_args(argv)
-    try:
-        if args.primitives:
-            print(write_primitives(args.record, args.primitives))
-        else:
-            print(write(args.record, args.out))
-    except RecordError as error:
-        print(f"opamp: {error}", file=sys.stderr)
-        return 1
-    return 0
+    if args.primitives:
+        return record.command(CELL, lambda: [write_primitives(args.record, args.primitives)],
+                              Path(args.primitives).parent)
+    return record.command(CELL, lambda: [write(args.record, args.out)], args.out)
 
 
 if __name__ == "__main__":

@@ -14,6 +14,14 @@ MIN_FINGER = 0.30
 GRID       = 0.01
 DUMMY      = "dummy"
 
+# The kit's nmosHV and pmosHV PCells take l and ng up to these (maxL, maxNG).
+MAX_LENGTH = 10.0
+MAX_GATES  = 100
+
+# No die of the kit is longer than the largest seal ring its PCell draws
+# (sealring_complete_maxW), so no row of an array may be either.
+DIE_MOST   = 32000.0
+
 
 class ParameterError(RecordError):
     pass
@@ -96,11 +104,15 @@ def _finger(cell, name, value):
         _fail(cell, name, value, f"a finger must be at least {MIN_FINGER} um")
     if not _on_grid(value):
         _fail(cell, name, value, "a finger must be a multiple of 10 nm")
+    check_span(cell, f"fingers of {value:g} um", value)
 
 
 def _length(cell, name, value, kind):
     if value < MIN_LENGTH[kind] - 1e-9:
         _fail(cell, name, value, f"{kind} length must be at least {MIN_LENGTH[kind]} um")
+    if value > MAX_LENGTH + 1e-9:
+        _fail(cell, name, value, f"{kind} length must be at most {MAX_LENGTH:g} um, "
+                                 f"the kit's PCell maximum")
     if not _on_grid(value):
         _fail(cell, name, value, "length must be a multiple of 10 nm")
 
@@ -109,6 +121,24 @@ def _known_keys(cell, entry, keys):
     for key in entry:
         if key not in keys:
             _fail(cell, key, entry[key], "unknown parameter")
+
+
+def check_span(cell, what, length):
+    """Refuse a row of units longer than the kit's largest die."""
+    if length > DIE_MOST + 1e-9:
+        raise ParameterError(f"{cell}: {what} span at least {length / 1000:.1f} mm, beyond "
+                             f"the {DIE_MOST / 1000:g} mm side of the kit's largest die")
+
+
+def _row_span(plan):
+    """The least length of a plan's longest row: its gates, plates or resistor bodies alone."""
+    if plan.primitive == "cmim_array":
+        pitch, what = plan.side, "the plates of a row"
+    elif plan.primitive == "rppd_array":
+        pitch, what = plan.w, "the segments of a row"
+    else:
+        pitch, what = plan.ng * plan.l, "the gates of a row"
+    check_span(plan.cell, what, max(len(row) for row in plan.rows) * pitch)
 
 
 # ---------------------------------------------------------------------------
@@ -286,6 +316,9 @@ def mirror_array(cell, entry):
     unit_l = _number(cell, entry, "unit_l")
     _length(cell, "unit_l", unit_l, kind)
     fingers = _count(cell, entry, "unit_fingers")
+    if fingers > MAX_GATES:
+        _fail(cell, "unit_fingers", fingers,
+              f"must be at most {MAX_GATES}, the kit's PCell maximum")
     finger_w = round(unit_w / fingers, 6)
     _finger(cell, "unit_w / unit_fingers", finger_w)
     if not _on_grid(unit_w):
@@ -311,7 +344,11 @@ def mirror_array(cell, entry):
     if rows == 1:
         grid = [[names[k] for k in interdigitate(ratios)]]
     else:
-        grid = [[DUMMY if k is None else names[k] for k in row] for row in fold(ratios, rows)]
+        try:
+            folded = fold(ratios, rows)
+        except ValueError as error:
+            _fail(cell, "ratios", ratios, f"the layout cannot draw them ({error})")
+        grid = [[DUMMY if k is None else names[k] for k in row] for row in folded]
     return Plan(cell, "mirror_array", kind, finger_w, unit_l, fingers,
                 names + [rail], nets, [[DUMMY] + row + [DUMMY] for row in grid])
 
@@ -332,6 +369,10 @@ PLATE_MIN     = 2.40
 RPPD_MIN_W    = 0.50
 RPPD_MIN_L    = 0.50
 CONNECTIONS   = ("series", "parallel")
+
+# largest MIM plate (Mim.g, 5625 um2) and the rppd PCell's maxW and maxL
+PLATE_MAX     = 75.00
+RPPD_MAX      = 1000.0
 
 
 @dataclass
@@ -394,6 +435,9 @@ def cmim_array(cell, entry):
     if side < PLATE_MIN - 1e-9:
         _fail(cell, "side", side, f"a unit side must be at least {PLATE_MIN:g} um, or the kit's "
                                   f"cmim PCell draws a top plate under {TOP_WIDTH:g} um wide")
+    if side > PLATE_MAX + 1e-9:
+        _fail(cell, "side", side, f"a unit side must be at most {PLATE_MAX:g} um, the largest "
+                                  f"MIM plate of the kit's rules (Mim.g)")
     if not _on_grid(side):
         _fail(cell, "side", side, "must be a multiple of 10 nm")
     spacing = _number(cell, entry, "spacing")
@@ -431,6 +475,10 @@ def rppd_array(cell, entry):
     if length < RPPD_MIN_L - 1e-9:
         _fail(cell, "l", length, f"rppd length must be at least {RPPD_MIN_L} um")
     for name, value in (("w", width), ("l", length)):
+        if value > RPPD_MAX + 1e-9:
+            _fail(cell, name, value, f"rppd {name} must be at most {RPPD_MAX:g} um, "
+                                     f"the kit's PCell maximum")
+    for name, value in (("w", width), ("l", length)):
         if not _on_grid(value):
             _fail(cell, name, value, "must be a multiple of 10 nm")
     count = _count(cell, entry, "segments")
@@ -464,7 +512,9 @@ def plan(record, cell):
     if primitive not in BUILDERS:
         raise ParameterError(f"{cell}: primitive = {primitive!r}: unknown primitive "
                              f"(known: {', '.join(sorted(BUILDERS))})")
-    return BUILDERS[primitive](cell, entry)
+    found = BUILDERS[primitive](cell, entry)
+    _row_span(found)
+    return found
 
 
 def plans(record):

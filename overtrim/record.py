@@ -2,6 +2,7 @@
 # record.py    design record reader
 # ============================================================================
 
+import sys
 import tomllib
 from pathlib import Path
 
@@ -32,3 +33,27 @@ def cell_entry(record, cell, path="design record"):
         known = ", ".join(sorted(record)) or "none"
         raise RecordError(f"{path}: no cell '{cell}' (cells: {known})")
     return record[cell]
+
+
+def write_file(folder, name, text):
+    """text written to folder/name, the folder made first with its parents."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / name
+    target.write_text(text)
+    return target
+
+
+def command(name, action, folder):
+    """Exit status of a writer's command line: 0 once action() has returned the paths it
+    wrote, printed a line each, and 1 after one line on stderr for a bad record or folder."""
+    try:
+        for path in action():
+            print(path)
+    except RecordError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"{name}: {error.filename or folder}: {error.strerror or error}", file=sys.stderr)
+        return 1
+    return 0

@@ -3,6 +3,8 @@
 # ============================================================================
 
 import re
+import shutil
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -97,7 +99,18 @@ def edited_record(record, folder, old, new, count=1):
     assert old in text, old
     path = Path(folder) / Path(record).name
     path.write_text(text.replace(old, new, count))
+    copy_named_records(record, folder)
     return path
+
+
+def copy_named_records(record, folder):
+    """Copies into folder of the records that a TIA record names beside itself."""
+    with Path(record).open("rb") as handle:
+        tables = tomllib.load(handle)
+    for entry in tables.values():
+        name = entry.get("opamp") if isinstance(entry, dict) else None
+        if isinstance(name, str) and not (Path(folder) / name).exists():
+            shutil.copy(Path(record).parent / name, Path(folder) / name)
 
 
 def record_table(record, header):

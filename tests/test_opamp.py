@@ -196,15 +196,16 @@ def odd_pair(tmp_path):
 
 
 def test_odd_pair_fingers_fail(tmp_path):
-    design = opamp.load(odd_pair(tmp_path))
-    with pytest.raises(RecordError, match="m1: 21 fingers per device split into A B B A rows of none"):
-        opamp.primitive_record(design)
+    with pytest.raises(RecordError, match="as laid out, m1: 21 fingers per device split into A B B A "
+                                          "rows of none"):
+        opamp.load(odd_pair(tmp_path))
 
 
 def test_odd_capacitor_units_fail(tmp_path):
     path = edited(tmp_path, block("cc"), re.sub(r"units = \d+", "units = 15", block("cc")))
-    with pytest.raises(RecordError, match="cc_array: units = 15: two groups need an even unit count"):
-        opamp.primitive_record(opamp.load(path))
+    with pytest.raises(RecordError, match="as laid out, cc_array: units = 15: two groups need an even "
+                                          "unit count"):
+        opamp.load(path)
 
 
 def test_unmapped_record_exits_with_message(tmp_path):
@@ -212,7 +213,8 @@ def test_unmapped_record_exits_with_message(tmp_path):
     target = tmp_path / "primitives.toml"
     result = run_opamp([str(source), "--primitives", str(target)], ROOT)
     assert result.returncode == 1
-    assert result.stderr.startswith("opamp: m1: 21 fingers"), result.stderr
+    assert result.stderr.startswith(f"opamp: {source}: as laid out, m1: 21 fingers"), result.stderr
+    assert len(result.stderr.splitlines()) == 1
     assert not target.exists()
 
 

@@ -5,18 +5,23 @@
 import argparse
 import sys
 
-from overtrim import extract, opamp, record
+from overtrim import extract, opamp, record, tia
+
+# Each block's design, with its cell and the words an error names its record by
+BLOCKS = {opamp.Design: (opamp.CELL, "an op-amp record"), tia.Design: (tia.CELL, "a TIA record")}
 
 
 def load(path):
-    """A primitives record as its table of cells, or an op-amp record as its design.
+    """A primitives record as its table of cells, or an op-amp or TIA record as its design.
 
-    A record holding an [opamp] table is the op-amp's, and is read and
-    checked as such, so the record alone decides which checks run.
+    A record holding an [opamp] or a [tia] table is that block's, and is
+    read and checked as such, so the record alone decides which checks run.
     """
     cells = record.load(path)
     if opamp.CELL in cells:
         return opamp.load(path)
+    if tia.CELL in cells:
+        return tia.load(path)
     return cells
 
 

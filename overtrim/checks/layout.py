@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from overtrim import checks, opamp, primitives, record
+from overtrim import checks, opamp, primitives, record, tia
 from overtrim.extract import ExtractError, centroid, rows, trace, units
 
 # ---------------------------------------------------------------------------
@@ -309,8 +309,8 @@ def _dac_drains(design):
     return {f"S{bit}" for bit in range(len(trim.weights))} | {"VP"}
 
 
-def check_bias(design, traced):
-    cell, dbu = opamp.CELL, traced.dbu
+def check_bias(design, traced, cell=opamp.CELL):
+    dbu = traced.dbu
     gate, rail, devices = _bias_devices(design)
 
     def untaken(text):
@@ -397,16 +397,29 @@ def _body_kinds(design):
     return sorted(kinds | {"cmim", "rppd"})
 
 
-def check_opamp(design, traced):
-    """Rings of every body, the input pair's centroids and the bias array's."""
+def traced_name(traced, net):
+    """The name the trace gives a net, which a pin label of a placed cell may join ("IN,INN")."""
+    names = {name for item in traced.transistors for name in (item.gate, item.source, item.drain)}
+    found = sorted(name for name in names if net in name.split(","))
+    return found[0] if len(found) == 1 else net
+
+
+def check_opamp(design, traced, cell=opamp.CELL, outer=None):
+    """Rings of every body, the input pair's centroids and the bias array's.
+
+    In a cell that places the op-amp whole, outer maps the op-amp's pins to
+    that cell's nets, and the rings are checked over every body of it.
+    """
     try:
         pair = primitives.plan(opamp.primitive_record(design), "pair_p")
     except record.RecordError as error:
         raise InputError(f"{traced.path}: {error}") from None
     gates = tuple(opamp.DEVICES[name][2][1] for name in ("m1", "m2"))
-    return [check_rings(None, traced, opamp.CELL, _body_kinds(design)),
-            check_centroids(pair, traced, opamp.CELL, gates),
-            check_bias(design, traced)]
+    if outer is not None:
+        gates = tuple(traced_name(traced, outer[gate]) for gate in gates)
+    return [check_rings(None, traced, cell, _body_kinds(design)),
+            check_centroids(pair, traced, cell, gates),
+            check_bias(design, traced, cell)]
 
 
 def check_gds(design, path):
@@ -415,10 +428,13 @@ def check_gds(design, path):
         traced = trace(path, flat=True, gate_labels=False)
     except ExtractError as error:
         raise InputError(str(error)) from None
-    if isinstance(design, opamp.Design):
-        if traced.top.name != opamp.CELL:
-            raise InputError(f"{path}: cell {traced.top.name} is checked against an op-amp "
-                             f"record, which describes cell {opamp.CELL} alone")
+    if type(design) in checks.BLOCKS:
+        cell, kind = checks.BLOCKS[type(design)]
+        if traced.top.name != cell:
+            raise InputError(f"{path}: cell {traced.top.name} is checked against {kind}, "
+                             f"which describes cell {cell} alone")
+        if cell == tia.CELL:
+            return check_opamp(design.opamp, traced, cell, tia.OPAMP_NETS)
         return check_opamp(design, traced)
     try:
         plan = primitives.plan(design, traced.top.name)

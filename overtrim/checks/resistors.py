@@ -9,7 +9,9 @@ from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from overtrim import checks, opamp, primitives
+from overtrim import checks, opamp, primitives, tia
+from overtrim.layout import assembly
+from overtrim.layout import tia as feedback
 from overtrim.primitives import DUMMY, ResPlan
 from overtrim.record import RecordError
 
@@ -18,6 +20,7 @@ NODES     = 3
 TOLERANCE = 1.0
 SLACK     = 1e-9
 METRE     = 1e6
+UNKNOWN   = "?"
 
 SCALES = {
     "a":   1e-18,
@@ -297,45 +300,81 @@ def compare(plan, resistors):
     return report
 
 
-def _drawn(design, cell, entry, prefix):
-    """A resistor array of the op-amp: segments as its netlist joins them, dummies as drawn."""
-    schematic = [resistor for resistor in read_text(opamp.netlist(design, "the op-amp record"),
-                                                    "op-amp netlist", opamp.CELL)
+def _drawn(text, owner, plan, prefix):
+    """A block's resistor array as drawn: segments as the block's netlist joins them."""
+    schematic = [resistor for resistor in read_text(text, f"{owner} netlist", owner)
                  if resistor.name.upper().startswith(prefix)]
-    drawn = primitives.plan({cell: entry}, cell)
-    segments = drawn.segments()
+    segments = plan.segments()
     if len(schematic) != len(segments):
-        raise RecordError(f"{opamp.CELL}: the netlist has {len(schematic)} rppd named {prefix}, "
-                          f"the {cell} array draws {len(segments)} segments")
+        raise RecordError(f"{owner}: the netlist has {len(schematic)} rppd named {prefix}, "
+                          f"the {plan.cell} array draws {len(segments)} segments")
     ends = dict(zip(segments, (resistor.ends for resistor in schematic)))
-    ends[DUMMY] = drawn.ends[DUMMY]
-    return dataclasses.replace(drawn, cell=opamp.CELL, ends=ends)
+    ends[DUMMY] = plan.ends[DUMMY]
+    return dataclasses.replace(plan, cell=owner, ends=ends)
 
 
 def opamp_plans(design):
     """The op-amp's rppd arrays: Rz, and the trim DAC's drive resistor."""
-    rz = _drawn(design, "rz_array", opamp.primitive_record(design)["rz_array"], "XRZ")
-    trim = design.trim
-    rd = _drawn(design, "trim_rd", {"primitive": "rppd_array", "w": trim.rd_w, "l": trim.rd_l,
-                                    "segments": trim.rd_segments, "connection": "series"}, "XTRD")
-    return [rz, rd]
+    text = opamp.netlist(design, "the op-amp record")
+    drawn = assembly.plans(design)
+    return [_drawn(text, opamp.CELL, drawn["rz_array"], "XRZ"),
+            _drawn(text, opamp.CELL, drawn["trim_rd"], "XTRD")]
+
+
+def placed(plan, instance, ports):
+    """An array of a block placed whole, as the placing cell's extraction names its nets.
+
+    A port takes the outer net that ports gives it and any other net the
+    instance's name (x1/n becomes x1_n). A joint between two segments, which
+    meets no other device, is left unnamed by the match and so is unknown.
+    """
+    joined = Counter(net for slot in plan.segments() for net in plan.ends[slot])
+
+    def outer(net):
+        if net == plan.rail.upper():
+            return net
+        if net in ports:
+            return ports[net].upper()
+        return UNKNOWN if joined[net] > 1 else f"{instance}_{net}".upper()
+
+    ends = {slot: tuple(sorted(map(outer, pair))) for slot, pair in plan.ends.items()}
+    return dataclasses.replace(plan, ends=ends)
+
+
+def tia_plans(design):
+    """The TIA's rppd arrays: the op-amp's inside its instance, the fixed string, the trim."""
+    instance = next(line.split()[0] for line in tia.tia_lines(design)
+                    if line.split()[-1] == opamp.CELL)
+    inside = [placed(dataclasses.replace(plan, cell=tia.CELL), instance, tia.OPAMP_NETS)
+              for plan in opamp_plans(design.opamp)]
+    text = "\n".join(tia.tia_lines(design))
+    drawn = feedback.plans(design)
+    return inside + [_drawn(text, tia.CELL, drawn["tia_fixed"], "XRF"),
+                     _drawn(text, tia.CELL, drawn["tia_trim"], "XRG")]
 
 
 def _owner(resistor, plans):
-    """The array a resistor belongs to: by its ends, or for a dummy by its size."""
+    """The array a resistor belongs to: the one that draws its ends, else one that shares a
+    named end with it, else for a dummy the nearest in size.
+
+    Two arrays in series share a net, so the ends as a pair come first.
+    """
+    for plan in plans:
+        if resistor.ends in {tuple(sorted(plan.ends[slot])) for slot in plan.segments()}:
+            return plan
     for plan in plans:
         joined = {net.upper() for slot in plan.segments() for net in plan.ends[slot]}
-        if set(resistor.ends) & joined:
+        if set(resistor.ends) & joined - {UNKNOWN}:
             return plan
     return min(plans, key=lambda plan: abs(resistor.w - plan.w) + abs(resistor.l - plan.l))
 
 
-def compare_opamp(plans, resistors):
-    """Each array of the op-amp against the resistors that belong to it, in one report."""
+def compare_block(cell, plans, resistors):
+    """Each array of a block against the resistors that belong to it, in one report."""
     owned = {id(plan): [] for plan in plans}
     for resistor in resistors:
         owned[id(_owner(resistor, plans))].append(resistor)
-    report = Report(opamp.CELL, len(resistors))
+    report = Report(cell, len(resistors))
     worst = []
     for plan in plans:
         part = compare(plan, owned[id(plan)])
@@ -346,16 +385,28 @@ def compare_opamp(plans, resistors):
     return report
 
 
+def masked(resistors, plans):
+    """Resistors with every end that no array names taken as unknown."""
+    named = {net for plan in plans for pair in plan.ends.values() for net in pair} - {UNKNOWN}
+    return [dataclasses.replace(resistor, ends=tuple(sorted(net if net in named else UNKNOWN
+                                                             for net in resistor.ends)))
+            for resistor in resistors]
+
+
 def check(design, netlist):
     """Report for the cell named by the netlist file (build/extracted/CELL.spice)."""
     path = Path(netlist)
     cell = path.stem
-    if not isinstance(design, opamp.Design):
+    if type(design) not in checks.BLOCKS:
         return compare(primitives.plan(design, cell), read_netlist(path, cell))
-    if cell != opamp.CELL:
-        raise RecordError(f"{path}: cell {cell} is checked against an op-amp record, which "
-                          f"describes cell {opamp.CELL} alone")
-    return compare_opamp(opamp_plans(design), read_netlist(path, cell))
+    owner, kind = checks.BLOCKS[type(design)]
+    if cell != owner:
+        raise RecordError(f"{path}: cell {cell} is checked against {kind}, which "
+                          f"describes cell {owner} alone")
+    if owner == opamp.CELL:
+        return compare_block(owner, opamp_plans(design), read_netlist(path, cell))
+    plans = tia_plans(design)
+    return compare_block(owner, plans, masked(read_netlist(path, cell), plans))
 
 
 # ---------------------------------------------------------------------------

@@ -74,7 +74,7 @@ def plans(design):
     return found
 
 
-def _array(cell, unit, devices, rows):
+def device_array(cell, unit, devices, rows):
     """Plan of an array of one unit size; devices maps a name to (nets, count).
 
     Units are folded into rows about the centre, fillers at the row ends.
@@ -117,14 +117,15 @@ def trim_plans(trim):
     bits = range(len(trim.weights))
     found = {
         "trim_pairs": _pairs("trim_pairs", trim.aux, trim.weights, TRIM_PAIR_ROWS),
-        "trim_tails": _array("trim_tails", trim.tail, {
+        "trim_tails": device_array("trim_tails", trim.tail, {
             **{f"T{bit}": ((f"S{bit}", "IBIAS", "VDD"), trim.weights[bit]) for bit in bits},
             "COPY": (("VP", "IBIAS", "VDD"), trim.copy.units)}, TRIM_TAIL_ROWS),
-        "trim_inv_p": _array("trim_inv_p", trim.inv_p, {
+        "trim_inv_p": device_array("trim_inv_p", trim.inv_p, {
             f"IP{bit}": ((f"TRIMB{bit}", f"TRIM{bit}", "VDD"), 1) for bit in bits}, 1),
-        "trim_inv_n": _array("trim_inv_n", trim.inv_n, {
+        "trim_inv_n": device_array("trim_inv_n", trim.inv_n, {
             f"IN{bit}": ((f"TRIMB{bit}", f"TRIM{bit}", "VSS"), 1) for bit in bits}, 1),
-        "trim_diode": _array("trim_diode", trim.diode, {"D": (("VN", "VN", "VSS"), trim.diode.units)}, 1),
+        "trim_diode": device_array("trim_diode", trim.diode,
+                                   {"D": (("VN", "VN", "VSS"), trim.diode.units)}, 1),
     }
     # the netlist's steering: TRIM<k> high puts GA<k> on HIGH_A and GB<k> on HIGH_B
     other = {"VP": "VN", "VN": "VP"}
@@ -134,11 +135,15 @@ def trim_plans(trim):
         switches[f"SAL{bit}"] = ((f"GA{bit}", f"TRIMB{bit}", other[opamp.HIGH_A]), 1)
         switches[f"SBH{bit}"] = ((f"GB{bit}", f"TRIM{bit}", opamp.HIGH_B), 1)
         switches[f"SBL{bit}"] = ((f"GB{bit}", f"TRIMB{bit}", other[opamp.HIGH_B]), 1)
-    found["trim_switches"] = _array("trim_switches", trim.switch, switches, TRIM_SWITCH_ROWS)
-    found["trim_rd"] = primitives.rppd_array("trim_rd", {
-        "primitive": "rppd_array", "w": trim.rd_w, "l": trim.rd_l,
-        "segments": trim.rd_segments, "connection": "series"})
+    found["trim_switches"] = device_array("trim_switches", trim.switch, switches, TRIM_SWITCH_ROWS)
+    found["trim_rd"] = series_array("trim_rd", trim.rd_w, trim.rd_l, trim.rd_segments)
     return found
+
+
+def series_array(cell, w, l, segments):
+    """Plan of an rppd array of segments in series."""
+    return primitives.rppd_array(cell, {"primitive": "rppd_array", "w": w, "l": l,
+                                        "segments": segments, "connection": "series"})
 
 
 def drive_nets(segments):
@@ -183,6 +188,10 @@ class Placed:
         low, high = sorted((self.y(y0), self.y(y1)))
         return (self.x(x0), low, self.x(x1), high)
 
+    def centre(self, box):
+        x0, y0, x1, y1 = self.box(box)
+        return (snap((x0 + x1) / 2, 0.005), snap((y0 + y1) / 2, 0.005))
+
 
 class Row:
     """A ring's arrays as placed, before anything is drawn."""
@@ -207,17 +216,28 @@ class Stub:
         self.choices = list(choices)
 
 
+def trunk_at(channel_top, slot):
+    """Centre of the trunk in a slot of the channel, counted down from its top."""
+    return snap(channel_top - TRUNK_WIDTH / 2 - slot * TRUNK_PITCH, 0.005)
+
+
+def channel_edge(channel_top, slots):
+    """Inner side of the lower ring under a channel of that many trunk slots."""
+    return snap(channel_top - slots * TRUNK_PITCH - CHANNEL_SPACE - rings.RING_WIDTH)
+
+
 # ---------------------------------------------------------------------------
-# Assembly
+# Rows in rings about a routing channel
 # ---------------------------------------------------------------------------
-class Assembly:
-    def __init__(self, layout, design):
+class Floor:
+    """Ring rows above and below a channel of Metal4 trunks, passives beside them."""
+
+    def __init__(self, layout, name, pinned):
         self.kit = Kit(layout)
         self.layout = layout
-        self.design = design
-        self.top = layout.create_cell(opamp.CELL)
+        self.top = layout.create_cell(name)
         self.router = Router(self.kit, self.top)
-        self.plans = plans(design)
+        self.pinned = pinned
         self.stubs = []
 
     # -----------------------------------------------------------------------
@@ -270,6 +290,154 @@ class Assembly:
                         ring.outer[2] + TGO_MARGIN, ring.outer[3] + TGO_MARGIN)
         return ring
 
+    def beside(self, cell, x, face, upper):
+        """A passive with its ring's left side at x and its bottom turned to the channel at face."""
+        box = cell.ring.outer
+        if upper:
+            return Placed(cell, x - box[0], face - box[1])
+        return Placed(cell, x - box[0], face + box[1], flip=True)
+
+    def tie(self, row, where):
+        """A drop from the corner of a passive's substrate ring to the VSS trunk."""
+        ring = where.cell.ring
+        row.stubs.append(Stub("VSS", where.x(ring.side_centre("left")),
+                              where.y(ring.side_centre("bottom"))))
+
+    def capacitor(self, row, cell, names, x, face, upper):
+        """A cmim array beside a row, its plates dropped to their trunks; returns the x after it."""
+        where = self.beside(cell, x, face, upper)
+        row.extra.append(where)
+        for port, (at, low, _) in cell.terminals.items():
+            metal = "TopMetal1" if port != "B" else "Metal5"
+            row.vias.append((where.x(at), where.y(low), "Metal3", metal))
+            row.stubs.append(Stub(names[port], where.x(at), where.y(low)))
+        self.tie(row, where)
+        return where.x(cell.ring.outer[2]) + RING_SPACE
+
+    def settle(self, build, trunk_y):
+        """Rows from build(offset), the offset growing until no two drops of the channel cross."""
+        for step in range(OFFSET_STEPS):
+            rows = build(step * OFFSET_STEP)
+            self.stubs = [stub for row in rows for stub in row.stubs]
+            try:
+                self._choose_sides(trunk_y)
+                return rows
+            except LayoutError as error:
+                clash = error
+        raise clash
+
+    def lay(self, rows):
+        """Draw the settled rows with what sits beside them."""
+        for row in rows:
+            self.draw_row(row)
+        for row in rows:
+            for where in row.extra:
+                where.insert(self.top)
+            for x, y, low, high in row.vias:
+                self.router.via(x, y, low, high)
+            for metal, net, x, y in row.labels:
+                self.router.label(metal, net, x, y)
+
+        # substrate rings join the VSS trunk through stacks at their corners
+        for stub in self.stubs:
+            if stub.net == "VSS":
+                self.router.via(stub.x, stub.y, "Metal1", "Metal3")
+
+    # -----------------------------------------------------------------------
+    # Channel routing
+    # -----------------------------------------------------------------------
+    def _route(self, trunk_y, ends=None):
+        """Drops and trunks; ends adds x where a trunk must reach with no drop of its own."""
+        spans = {}
+        for stub in self.stubs:
+            if stub.net not in trunk_y:
+                raise LayoutError(f"net {stub.net} has no trunk in the channel")
+            y = trunk_y[stub.net]
+            self.router.box("Metal3", stub.x - STUB_WIDTH / 2, min(stub.y, y) - STUB_WIDTH / 2,
+                            stub.x + STUB_WIDTH / 2, max(stub.y, y) + STUB_WIDTH / 2)
+            self.router.via(stub.x, y, "Metal3", "Metal4")
+            spans.setdefault(stub.net, []).append(stub.x)
+        for net, xs in (ends or {}).items():
+            spans.setdefault(net, []).extend(xs)
+        self.spans = spans
+        for net, xs in spans.items():
+            y = trunk_y[net]
+            if len(xs) > 1 or net in self.pinned:
+                self.router.box("Metal4", min(xs) - TRUNK_WIDTH / 2, y - TRUNK_WIDTH / 2,
+                                max(xs) + TRUNK_WIDTH / 2, y + TRUNK_WIDTH / 2)
+            if net not in self.pinned and net not in ("VDD", "VSS"):
+                self.router.label("Metal4", net, min(xs), y)
+
+    def _choose_sides(self, trunk_y):
+        """Take for each strap the side nearest its net's other ends, then refuse a crossing."""
+        for stub in self.stubs:
+            if len(stub.choices) < 2:
+                continue
+            others = [other.x for other in self.stubs if other.net == stub.net and other is not stub]
+            if not others:
+                continue
+            centre = sum(others) / len(others)
+            stub.x, stub.y = min(stub.choices, key=lambda end: abs(end[0] - centre))
+
+        def span(stub):
+            y = trunk_y[stub.net]
+            return min(stub.y, y) - STUB_WIDTH / 2, max(stub.y, y) + STUB_WIDTH / 2
+
+        for _ in range(3):
+            clash = self._clash(span)
+            if clash is None:
+                return
+            for stub in clash:
+                if len(stub.choices) > 1:
+                    stub.x, stub.y = next(end for end in stub.choices if end != (stub.x, stub.y))
+                    break
+        clash = self._clash(span)
+        if clash is not None:
+            first, second = clash
+            raise LayoutError(f"drops of {first.net} at x = {first.x} and {second.net} at "
+                              f"x = {second.x} cross in the channel")
+
+    def _clash(self, span):
+        for index, first in enumerate(self.stubs):
+            for second in self.stubs[index + 1:]:
+                if first.net == second.net:
+                    continue
+                if abs(first.x - second.x) >= STUB_WIDTH + STUB_SPACE:
+                    continue
+                a, b = span(first), span(second)
+                if a[0] < b[1] + STUB_SPACE and b[0] < a[1] + STUB_SPACE:
+                    return first, second
+        return None
+
+    # -----------------------------------------------------------------------
+    # Pins
+    # -----------------------------------------------------------------------
+    def pins(self, left, trunk_y):
+        """Each pinned trunk carried out to x = left and labelled there on Metal4."""
+        for net in self.pinned:
+            y = trunk_y[net]
+            xs = self.spans.get(net)
+            if not xs:
+                raise LayoutError(f"port {net} has no wire to carry its pin")
+            self.router.box("Metal4", left, y - TRUNK_WIDTH / 2, min(xs), y + TRUNK_WIDTH / 2)
+            self.router.pin("Metal4", net, left, y - TRUNK_WIDTH / 2, left + PIN_LENGTH,
+                            y + TRUNK_WIDTH / 2)
+
+    def ring_pin(self, net, row):
+        """A supply pin on Metal1 at the foot of a ring's left side."""
+        self.router.pin("Metal1", net, row.outer[0], row.inner[1], row.inner[0],
+                        row.inner[1] + PIN_LENGTH)
+
+
+# ---------------------------------------------------------------------------
+# Op-amp
+# ---------------------------------------------------------------------------
+class Assembly(Floor):
+    def __init__(self, layout, design):
+        super().__init__(layout, opamp.CELL, PINNED)
+        self.design = design
+        self.plans = plans(design)
+
     def lower_band(self, blocks, left, edge, passives):
         """The lower ring, then Rz, the drive resistor and Cc, turned to face the channel."""
         row = self.ring_row("substrate", blocks, left, edge, upper=False)
@@ -277,15 +445,13 @@ class Assembly:
                               row.outer[3] - rings.RING_WIDTH / 2))
         x = row.outer[2] + RING_SPACE
         for cell, names in passives[:2]:
-            box = cell.ring.outer
-            where = Placed(cell, x - box[0], row.outer[3] + box[1], flip=True)
+            where = self.beside(cell, x, row.outer[3], upper=False)
             row.extra.append(where)
             for port, head in cell.terminals.items():
                 net = names.get(port)
                 if net is None:
                     raise LayoutError(f"{cell.name} port {port} has no net in the op-amp")
-                x0, y0, x1, y1 = where.box(head)
-                centre = (snap((x0 + x1) / 2, 0.005), snap((y0 + y1) / 2, 0.005))
+                centre = where.centre(head)
                 if net.startswith(("RZ", "RD")):
                     row.labels.append(("Metal1", net) + centre)
                     continue
@@ -293,18 +459,10 @@ class Assembly:
                 row.stubs.append(Stub(net, *centre))
             row.stubs.append(Stub("VSS", where.x(cell.ring.side_centre("left")),
                                   where.y(cell.ring.side_centre("bottom"))))
-            x = where.x(box[2]) + RING_SPACE
+            x = where.x(cell.ring.outer[2]) + RING_SPACE
 
         cc, names = passives[2]
-        ring = cc.ring
-        where = Placed(cc, x - ring.outer[0], row.outer[3] + ring.outer[1], flip=True)
-        row.extra.append(where)
-        for port, (x, low, _) in cc.terminals.items():
-            metal = "TopMetal1" if port != "B" else "Metal5"
-            row.vias.append((where.x(x), where.y(low), "Metal3", metal))
-            row.stubs.append(Stub(names[port], where.x(x), where.y(low)))
-        row.stubs.append(Stub("VSS", where.x(ring.side_centre("left")),
-                              where.y(ring.side_centre("bottom"))))
+        self.capacitor(row, cc, names, x, row.outer[3], upper=False)
         return row
 
     def draw(self):
@@ -353,121 +511,26 @@ class Assembly:
         trunks += [net for net in dict.fromkeys(nets) if net not in trunks and net not in inner]
         channel_top = upper.outer[1] - rings.NWELL_OUTSET - CHANNEL_SPACE
         slots = arrays.track_slots(trunks, SPACED)
-        trunk_y = {net: snap(channel_top - TRUNK_WIDTH / 2 - k * TRUNK_PITCH, 0.005)
-                   for k, net in zip(slots, trunks)}
-        edge = snap(channel_top - (slots[-1] + 1) * TRUNK_PITCH - CHANNEL_SPACE - rings.RING_WIDTH)
+        trunk_y = {net: trunk_at(channel_top, k) for k, net in zip(slots, trunks)}
+        edge = channel_edge(channel_top, slots[-1] + 1)
 
         # the lower band slides sideways until no drop of it meets one of the upper row
-        for step in range(OFFSET_STEPS):
-            upper = self.ring_row("nwell", upper_blocks, 0.0, 0.0, upper=True)
-            lower = self.lower_band(lower_blocks, step * OFFSET_STEP, edge, around)
-            self.stubs = upper.stubs + lower.stubs
-            try:
-                self._choose_sides(trunk_y)
-                break
-            except LayoutError as error:
-                clash = error
-        else:
-            raise clash
+        def build(offset):
+            return (self.ring_row("nwell", upper_blocks, 0.0, 0.0, upper=True),
+                    self.lower_band(lower_blocks, offset, edge, around))
 
-        self.draw_row(upper)
-        self.draw_row(lower)
-        for where in lower.extra:
-            where.insert(self.top)
-        for x, y, low, high in lower.vias:
-            self.router.via(x, y, low, high)
-        for metal, net, x, y in lower.labels:
-            self.router.label(metal, net, x, y)
-
-        # substrate rings join the VSS trunk through stacks at their corners
-        for stub in self.stubs:
-            if stub.net == "VSS":
-                self.router.via(stub.x, stub.y, "Metal1", "Metal3")
-
+        upper, lower = self.settle(build, trunk_y)
+        self.lay([upper, lower])
         self._route(trunk_y)
-        self._pins(upper, lower, trunk_y)
+        self.left = min(upper.outer[0], lower.outer[0])
+        self.pins(self.left, trunk_y)
+        self.ring_pin("VDD", upper)
+        self.ring_pin("VSS", lower)
+
+        # what a block that places the op-amp whole reads of it
+        self.rows = (upper, lower)
+        self.channel_top, self.edge, self.trunk_y = channel_top, edge, trunk_y
         return self.top
-
-    # -----------------------------------------------------------------------
-    # Channel routing
-    # -----------------------------------------------------------------------
-    def _route(self, trunk_y):
-        spans = {}
-        for stub in self.stubs:
-            if stub.net not in trunk_y:
-                raise LayoutError(f"net {stub.net} has no trunk in the channel")
-            y = trunk_y[stub.net]
-            self.router.box("Metal3", stub.x - STUB_WIDTH / 2, min(stub.y, y) - STUB_WIDTH / 2,
-                            stub.x + STUB_WIDTH / 2, max(stub.y, y) + STUB_WIDTH / 2)
-            self.router.via(stub.x, y, "Metal3", "Metal4")
-            spans.setdefault(stub.net, []).append(stub.x)
-        self.spans = spans
-        for net, xs in spans.items():
-            y = trunk_y[net]
-            if len(xs) > 1 or net in PINNED:
-                self.router.box("Metal4", min(xs) - TRUNK_WIDTH / 2, y - TRUNK_WIDTH / 2,
-                                max(xs) + TRUNK_WIDTH / 2, y + TRUNK_WIDTH / 2)
-            if net not in PINNED and net not in ("VDD", "VSS"):
-                self.router.label("Metal4", net, min(xs), y)
-
-    def _choose_sides(self, trunk_y):
-        """Take for each strap the side nearest its net's other ends, then refuse a crossing."""
-        for stub in self.stubs:
-            if len(stub.choices) < 2:
-                continue
-            others = [other.x for other in self.stubs if other.net == stub.net and other is not stub]
-            if not others:
-                continue
-            centre = sum(others) / len(others)
-            stub.x, stub.y = min(stub.choices, key=lambda end: abs(end[0] - centre))
-
-        def span(stub):
-            y = trunk_y[stub.net]
-            return min(stub.y, y) - STUB_WIDTH / 2, max(stub.y, y) + STUB_WIDTH / 2
-
-        for _ in range(3):
-            clash = self._clash(span)
-            if clash is None:
-                return
-            for stub in clash:
-                if len(stub.choices) > 1:
-                    stub.x, stub.y = next(end for end in stub.choices if end != (stub.x, stub.y))
-                    break
-        clash = self._clash(span)
-        if clash is not None:
-            first, second = clash
-            raise LayoutError(f"drops of {first.net} at x = {first.x} and {second.net} at "
-                              f"x = {second.x} cross in the channel")
-
-    def _clash(self, span):
-        for index, first in enumerate(self.stubs):
-            for second in self.stubs[index + 1:]:
-                if first.net == second.net:
-                    continue
-                if abs(first.x - second.x) >= STUB_WIDTH + STUB_SPACE:
-                    continue
-                a, b = span(first), span(second)
-                if a[0] < b[1] + STUB_SPACE and b[0] < a[1] + STUB_SPACE:
-                    return first, second
-        return None
-
-    # -----------------------------------------------------------------------
-    # Pins
-    # -----------------------------------------------------------------------
-    def _pins(self, upper, lower, trunk_y):
-        left = min(upper.outer[0], lower.outer[0])
-        for net in PINNED:
-            y = trunk_y[net]
-            xs = self.spans.get(net)
-            if not xs:
-                raise LayoutError(f"port {net} has no wire to carry its pin")
-            self.router.box("Metal4", left, y - TRUNK_WIDTH / 2, min(xs), y + TRUNK_WIDTH / 2)
-            self.router.pin("Metal4", net, left, y - TRUNK_WIDTH / 2, left + PIN_LENGTH,
-                            y + TRUNK_WIDTH / 2)
-        self.router.pin("Metal1", "VDD", upper.outer[0], upper.inner[1],
-                        upper.inner[0], upper.inner[1] + PIN_LENGTH)
-        self.router.pin("Metal1", "VSS", lower.outer[0], lower.inner[1],
-                        lower.inner[0], lower.inner[1] + PIN_LENGTH)
 
 
 def draw(layout, design):

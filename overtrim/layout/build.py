@@ -10,8 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import klayout.db as db  # noqa: E402
 
-from overtrim import opamp, primitives, record  # noqa: E402
+from overtrim import opamp, primitives, record, tia  # noqa: E402
 from overtrim.layout import arrays, assembly, passives  # noqa: E402
+from overtrim.layout import tia as feedback  # noqa: E402
 
 DRAW = {
     "abba_pair":    arrays.draw,
@@ -25,6 +26,8 @@ def build(record_path, cell, out):
     layout = db.Layout()
     if cell == opamp.CELL:
         assembly.draw(layout, opamp.load(record_path))
+    elif cell == tia.CELL:
+        feedback.draw(layout, tia.load(record_path))
     else:
         plan = primitives.plan(record.load(record_path), cell)
         DRAW[plan.primitive](layout, plan)

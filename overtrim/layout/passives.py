@@ -237,7 +237,7 @@ def draw_rppd(layout, plan, pins=True):
     # ---------------------------------------------------------------------
     # Joins between segments, dummies to the ring
     # ---------------------------------------------------------------------
-    labels = {}
+    labels, joints = {}, {}
     active = [index for index, name in enumerate(plan.slots) if name != DUMMY]
     for index in active:
         for head in heads[index]:
@@ -248,6 +248,8 @@ def draw_rppd(layout, plan, pins=True):
             up = 1 if position % 2 == 0 else 0
             labels.setdefault(low, um_box(heads[index][1 - up]))
             labels.setdefault(high, um_box(heads[index][up]))
+            joints.setdefault(low, []).append(um_box(heads[index][1 - up]))
+            joints.setdefault(high, []).append(um_box(heads[index][up]))
             if position + 1 < len(active):
                 a, b = um_box(heads[index][up]), um_box(heads[active[position + 1]][up])
                 router.box("Metal1", a[0], a[1], b[2], a[3])
@@ -270,6 +272,7 @@ def draw_rppd(layout, plan, pins=True):
     # Pins
     # ---------------------------------------------------------------------
     top.terminals = labels
+    top.joints = joints
     top.ring = ring
     if not pins:
         return top

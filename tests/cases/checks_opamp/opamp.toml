@@ -73,7 +73,8 @@ w        = 1
 l        = 3.04
 segments = 2
 
-# trim DAC as overtrim.opamp.trim_rule sizes it for these devices
+# trim DAC as overtrim.opamp.trim_rule sizes it for these devices, with
+# the unit pair and tail lengths cut to the kit's 10 um
 # trim DAC, weights[k] unit pairs on TRIM<k>, the benches' code
 [opamp.trim]
 weights = [1, 2, 4, 8, 16]
@@ -83,7 +84,7 @@ code    = 16
 [opamp.trim.aux]
 type  = "pmos"
 w     = 1.16
-l     = 24.15
+l     = 10
 ng    = 1
 units = 62
 
@@ -91,7 +92,7 @@ units = 62
 [opamp.trim.tail]
 type  = "pmos"
 w     = 1.51
-l     = 126
+l     = 10
 ng    = 1
 units = 31
 
@@ -99,7 +100,7 @@ units = 31
 [opamp.trim.copy]
 type  = "pmos"
 w     = 1.51
-l     = 126
+l     = 10
 ng    = 1
 units = 8
 
