@@ -9,11 +9,13 @@ The findings R1 to R11 are those of the Design review, section 1 (Findings),
 made on the plan before design work. R12 to R14, R16 and R17 come from its
 section 3 (Cases from a second reading, and the review of the change), where
 R16 and R17 came from reading the trim budget against the supply ends. R18
-to R22 and R24 come from its section 4 (Review of the layout, search and
-guard changes), where R24 came from reading the first-cut model against an
-injection measured on X1. The other findings of those sections (R15 and
-R23) concern the limits file and the TIA, and are not listed here. Each
-finding is listed below with the fix taken into the plan, the test or run
+to R24 come from its section 4 (Review of the layout, search and guard
+changes), where R23 concerns the TIA's feedback capacitor and R24 came from
+reading the first-cut model against an injection measured on X1. R25 comes
+from its section 5 (Review of the TIA, area and CI changes). The other
+findings of those sections (R15 and R26) concern the limits file and an
+area lever of the trim DAC, and are not listed here. Each finding is
+listed below with the fix taken into the plan, the test or run
 that must cover it and where that stands now. A finding whose part is not
 built yet points at its row of signoff/pending.
 
@@ -532,6 +534,25 @@ at 57.29 deg and 32.61 MHz (README, section 2).
        output further from its ratio in each sample), and
        mirror_ratio_error at most 8.5e-9 % over D1 and D2 at tt, ss and
        ff.
+   * - R23
+     - With a feedback capacitor near 1 pF the photocurrent step overshoots
+       by 9.6 % at ss and 6.6 % at ss_bcs against the 10 % row, before the
+       MIM's wcs corner and the switches' capacitance are counted.
+     - medium
+     - Cf of about 1.5 pF, 16 cap_cmim units of 8/8 um (the Cc array's
+       unit).
+     - step_overshoot row of the TIA at the five corners, after extraction
+     - Built. designs/tia.toml draws Cf as 16 units of 8/8 um. On the
+       extracted TIA the step_overshoot row reads 0 % at tt, ss, ff,
+       ss_bcs and ff_wcs, each at the code that the bench's own search
+       finds (15, 1, 30, 26 and 5). The bench prints 0 for a response that
+       stays below its final level, and the step_settling row reads at
+       most 0.131 % (ff_wcs) 1 us after the step (``signoff sim
+       signoff/tia.toml tia_supply tia_trim tia_step --out
+       build/datasheet_tia_extracted`` on 2026-12-26). The schematic reads
+       0 % at the same five corners and at most 0.121 % of settling error
+       (the same command with ``--schematic --out build/datasheet_tia`` on
+       2026-12-26). Both runs are those of doc/tia.rst.
    * - R24
      - The model built C1 from M6's Cgg and a junction estimate (268 fF at
        tt against 373 fF measured on X1), which put the third pole too
@@ -556,6 +577,25 @@ at 57.29 deg and 32.61 MHz (README, section 2).
        tests/test_sizing.py,
        test_phase_margin_of_the_record_against_the_loop_bench, holds 2 deg
        and 5 % at the five corners.
+   * - R25
+     - gain_bits_reversed was to fail the stretch row transimpedance_error,
+       but under a planted fault signoff simulates only binding rows, so
+       the fault could never be caught, although by the review's reading
+       the reversed table leaves Zt about 6 % low at tt.
+     - high
+     - A binding row of the project's own in signoff/tia.toml,
+       transimpedance_trimmed (tia_trim.zt_error_pct at most 1 % at the five
+       locked corners, without samples), which the fault must fail. The
+       locked stretch rows stay as they are.
+     - gain_bits_reversed caught by spec:transimpedance_trimmed
+     - Built. With the fault planted, transimpedance_trimmed reads
+       2.47207 % at ss_bcs, and 2 of the 5 corners lie outside 1 %, so the
+       fault is caught. These figures are those of the fault run of
+       ``signoff run signoff/tia.toml --only faults`` and were not repeated
+       for this document. Unpatched, the row reads at most 0.309 % (tt) on
+       the extracted TIA, and at most 0.0993 % (ss_bcs) at the other four
+       corners (``signoff sim signoff/tia.toml tia_supply tia_trim
+       tia_step --out build/datasheet_tia_extracted`` on 2026-12-26).
 
 2. Cases from a second reading
 ==============================

@@ -1,5 +1,5 @@
 # ============================================================================
-# datasheet.py    op-amp datasheet from signoff's row values
+# datasheet.py    block datasheets from signoff's row values
 # ============================================================================
 
 import argparse
@@ -12,9 +12,11 @@ import shlex
 import sys
 import tomllib
 from collections import Counter, defaultdict
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
-from overtrim import opamp
+from overtrim import opamp, tia
 from overtrim.picture import PictureError, outline
 
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -26,16 +28,15 @@ SIZES   = {"width_um": ("width", "um"), "height_um": ("height", "um"), "area_um2
 # Datasheet column of each netlist that signoff names in its values
 RUNS = {"schematic": "pre-layout", "layout": "post-layout"}
 
-# The trim bench's rows make a section of their own, its offsets counted in bins of BIN_UV
-TRIM   = "trim"
+# The op-amp's trim section counts offsets in bins of BIN_UV
 BIN_UV = 50
 
 # Rows in these units shift in percent of the pre-layout value, every other
 # row in its own unit, because dB and deg are already ratios or angles.
 PERCENT = {"MHz", "V/us", "mA", "nV/rtHz"}
 
-# Input common mode of each bench; loop_cm prints every figure once per end
-COMMON_MODE = {
+# Input common mode of each op-amp bench; loop_cm prints every figure once per end
+OPAMP_MODES = {
     "loop":    ["VCM 1.2 V"],
     "loop_cm": ["VCM 0.2 V", "VCM VDD - 1.4 V"],
     "slew":    ["input 0.5 V to 1.5 V"],
@@ -45,7 +46,14 @@ COMMON_MODE = {
     "noise":   ["VCM 1.2 V"],
 }
 
-PINS = {
+# Photocurrent of each TIA bench
+TIA_MODES = {
+    "tia_supply": ["Iph 0"],
+    "tia_trim":   ["Iph 0 and 10 uA"],
+    "tia_step":   ["Iph step 0 to 10 uA"],
+}
+
+OPAMP_PINS = {
     "VDD":   ("power",  "supply, 3.0 V to 3.6 V"),
     "VSS":   ("power",  "ground"),
     "INP":   ("input",  "non-inverting input, 0.2 V to VDD - 1.4 V"),
@@ -57,6 +65,17 @@ PINS = {
     "TRIM2": ("input",  "trim bit 2, 0 V or VDD; TRIM4 is the MSB"),
     "TRIM3": ("input",  "trim bit 3, 0 V or VDD; TRIM4 is the MSB"),
     "TRIM4": ("input",  "trim bit 4, 0 V or VDD; TRIM4 is the MSB"),
+}
+
+TIA_PINS = {
+    "VDD":   ("power",  "supply, 3.0 V to 3.6 V"),
+    "VSS":   ("power",  "ground, photodiode anode"),
+    "IN":    ("input",  "photodiode cathode, virtual ground at VREF"),
+    "VREF":  ("input",  "reference of IN, 0.5 V"),
+    "OUT":   ("output", "VREF + Iph Zt"),
+    "IBIAS": ("input",  "bias reference, 10 uA drawn out of the pin"),
+    **{f"TRIM{bit}": ("input", f"offset trim bit {bit}, TRIM4 is the MSB") for bit in range(5)},
+    **{f"GAIN{bit}": ("input", f"Zt trim bit {bit}, GAIN4 is the MSB") for bit in range(5)},
 }
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -78,21 +97,34 @@ def _toml(path):
         raise DatasheetError(f"{path}: not readable TOML ({error})") from None
 
 
+def _parts(config):
+    """A signoff configuration and its include, the include first."""
+    data = _toml(config)
+    return [_toml(ROOT / data["include"]), data] if "include" in data else [data]
+
+
 def specification(config):
     """Rows, corners and bench names of a signoff configuration and its include."""
     config = Path(config)
-    data = _toml(config)
-    parts = [data]
-    if "include" in data:
-        parts.insert(0, _toml(ROOT / data["include"]))
     rows, corners, benches = [], {}, set()
-    for part in parts:
+    for part in _parts(config):
         rows += part.get("spec", [])
         corners.update({corner["name"]: corner for corner in part.get("corner", [])})
         benches |= {bench["name"] for bench in part.get("bench", [])}
     if not rows or not corners:
         raise DatasheetError(f"{config}: no [[spec]] rows or no [[corner]] in it or its include")
     return rows, corners, benches
+
+
+def cell_of(config):
+    """The one cell of a signoff configuration, which names its block."""
+    names = [cell.get("name") for part in _parts(config) for cell in part.get("cell", [])]
+    if len(names) != 1:
+        raise DatasheetError(f"{config}: {len(names)} [[cell]] entries, the datasheet is of one cell")
+    if names[0] not in BLOCKS:
+        raise DatasheetError(f"{config}: cell '{names[0]}' has no datasheet, only "
+                             f"{', '.join(BLOCKS)} have")
+    return names[0]
 
 
 def read_values(path, netlist="schematic"):
@@ -132,17 +164,17 @@ def read_values(path, netlist="schematic"):
 # ---------------------------------------------------------------------------
 # Worst point
 # ---------------------------------------------------------------------------
-def place(where, corners, bench, index):
-    """Corner, temperature, supply and common mode of a value."""
+def place(where, corners, bench, index, modes):
+    """Corner, temperature, supply and bench condition of a value."""
     match = WHERE.match(where)
     if not match or match["corner"] not in corners:
         raise DatasheetError(f"place '{where}' is not a corner of the specification")
     corner = corners[match["corner"]]
     temp = float(match["temp"]) if match["temp"] else corner["temp"]
     vdd = float(match["vdd"]) if match["vdd"] else corner["vdd"]
-    modes = COMMON_MODE.get(bench)
+    modes = modes.get(bench)
     if modes is None:
-        raise DatasheetError(f"bench '{bench}' has no common mode in the datasheet")
+        raise DatasheetError(f"bench '{bench}' has no condition in the datasheet")
     if index >= len(modes):
         raise DatasheetError(f"'{where}' of bench {bench}: value {index + 1}, "
                              f"but the bench prints {len(modes)} per point")
@@ -155,7 +187,8 @@ def place(where, corners, bench, index):
 
 
 def worst(row, values):
-    """The index and value of a row's worst value: least for a min, greatest for a max."""
+    """The index and value of a row's worst value: least for a min, greatest for a max,
+    greatest magnitude without a limit."""
     if not values:
         raise DatasheetError(f"row {row['name']}: no values")
     numbers = [value for _, value, _ in values]
@@ -165,6 +198,8 @@ def worst(row, values):
         pick = max(range(len(numbers)), key=numbers.__getitem__)
     elif len(numbers) == 1:
         pick = 0
+    elif "min" not in row:
+        pick = max(range(len(numbers)), key=lambda index: abs(numbers[index]))
     else:
         raise DatasheetError(f"row {row['name']}: {len(numbers)} values and no single bound "
                              f"to pick the worst by")
@@ -180,7 +215,7 @@ def status(row, value):
     return "met" if met else "not met"
 
 
-def entry(row, values, corners):
+def entry(row, values, corners, modes):
     """Datasheet line of one measured row."""
     bench = row["figure"].split(".")[0]
     units = {unit for _, _, unit in values}
@@ -189,7 +224,7 @@ def entry(row, values, corners):
     pick, value = worst(row, values)
     where = values[pick][0]
     index = sum(1 for other, _, _ in values[:pick] if other == where)
-    return {"value": value, "place": place(where, corners, bench, index),
+    return {"value": value, "place": place(where, corners, bench, index, modes),
             "status": status(row, value), "count": len(values)}
 
 
@@ -236,16 +271,20 @@ def shift(row, before, after):
     difference = after - before
     if row.get("unit") in PERCENT and before != 0:
         return f"{100 * difference / abs(before):+.3g} %"
+
+    # A row in % would read as a relative shift, so it shifts in percentage points.
+    if row.get("unit") == "%":
+        return f"{difference:+.3g} pp"
     return f"{difference:+.3g} {row.get('unit', '')}".rstrip()
 
 
-def measure(rows, corners, benches, runs):
+def measure(rows, corners, benches, runs, block):
     """Each bench row with an entry per run that holds it, the rows left out with a reason,
-    the size rows, and the trim bench's rows with their values per run.
+    the size rows, and the rows of the block's section bench with their values per run.
 
     runs maps a netlist to its values and whether its command ran samples. A
     row whose bench is listed must be in every run, a sampled row in every
-    run whose command ran samples. The trim bench's rows get no entry,
+    run whose command ran samples. The op-amp's trim rows get no entry,
     because section 5 reads them whole.
     """
     for netlist, (values, _) in runs.items():
@@ -253,7 +292,7 @@ def measure(rows, corners, benches, runs):
         if unknown:
             raise DatasheetError(f"{RUNS[netlist]} values of rows not in the specification: "
                                  f"{', '.join(unknown)}")
-    measured, missing, sizes, trims = [], [], [], []
+    measured, missing, sizes, sections = [], [], [], []
     for row in rows:
         name, bench = row["name"], row["figure"].split(".")[0]
         if size_of(row, benches):
@@ -281,11 +320,13 @@ def measure(rows, corners, benches, runs):
             continue
         if len(found) == 2:
             same_points(row, found["schematic"], found["layout"])
-        if bench == TRIM:
-            trims.append((row, found))
-            continue
-        measured.append((row, {netlist: entry(row, held, corners) for netlist, held in found.items()}))
-    return measured, missing, sizes, trims
+        if bench == block.section_bench:
+            sections.append((row, found))
+            if block.whole:
+                continue
+        measured.append((row, {netlist: entry(row, held, corners, block.modes)
+                               for netlist, held in found.items()}))
+    return measured, missing, sizes, sections
 
 
 # ---------------------------------------------------------------------------
@@ -509,12 +550,13 @@ def _table(header, lines, widths):
     return "\n".join(text)
 
 
-def _pins():
+def _pins(block):
     """The cell's ports in netlist order, each with its datasheet words."""
-    if set(PINS) != set(opamp.PORTS):
-        raise DatasheetError(f"the datasheet describes pins {sorted(PINS)}, "
-                             f"the cell has {sorted(opamp.PORTS)}")
-    return [(name, *PINS[name]) for name in opamp.PORTS]
+    ports = block.module.PORTS
+    if set(block.pins) != set(ports):
+        raise DatasheetError(f"the datasheet describes pins {sorted(block.pins)}, "
+                             f"the cell has {sorted(ports)}")
+    return [(name, *block.pins[name]) for name in ports]
 
 
 def _point(found):
@@ -652,59 +694,283 @@ def trim_section(number, figures, extracted):
     return out
 
 
-def render(rows, corners, benches, values, command, date,
-           extracted=None, extracted_command=None, layout=None):
-    runs = {"schematic": (values, samples_run(command))}
-    if extracted is not None:
-        if not extracted_command:
-            raise DatasheetError("post-layout values without the command that wrote them")
-        runs["layout"] = (extracted, samples_run(extracted_command))
-    measured, missing, sizes, trims = measure(rows, corners, benches, runs)
-    figures = trim_figures(rows, corners, trims) if trims else None
-    if layout is None:
-        missing += [(row, "no layout yet") for row in sizes]
+# ---------------------------------------------------------------------------
+# Transimpedance trim
+# ---------------------------------------------------------------------------
+GAIN_BENCH = "tia_trim"
+GAIN_CODES = 32
 
-    title = "opamp: two-stage Miller op-amp"
-    out = ["=" * 80, title, "=" * 80, "",
-           ".. Generated by python3 -m overtrim.datasheet from signoff's values.",
-           "   Edit the design or the generator, not this file.", ""]
-    out += ["1. Description", "==============", "",
+# Figures of the trim bench that are no row, read back from each run's log
+LOGGED  = ("code", "zt_kohm", "zt_error_pct", "trim_code")
+PRINTED = re.compile(rf"^(?P<name>\w+) = (?P<value>{NUMBER})$")
+
+
+def gain_rows(rows):
+    """The error rows at the corners, the sampled error row or None, and the drift row."""
+    figure = f"{GAIN_BENCH}.zt_error_pct"
+    errors = [row for row in rows if row["figure"] == figure and not row.get("samples")]
+    sampled = [row for row in rows if row["figure"] == figure and row.get("samples")]
+    drifts = [row for row in rows if row["figure"] == f"{GAIN_BENCH}.zt_drift_pct"]
+    if not errors or len(sampled) > 1 or len(drifts) != 1:
+        raise DatasheetError(f"the trim section reads {figure} at the corners, at most one sampled "
+                             f"row of it and one row of {GAIN_BENCH}.zt_drift_pct, the specification "
+                             f"has {len(errors)}, {len(sampled)} and {len(drifts)}")
+    return errors, (sampled[0] if sampled else None), drifts[0]
+
+
+def read_log(folder, where, error):
+    """Figures that the trim bench printed in the run of one point, whose zt_error_pct
+    must be the value of values.csv, so that a log of an older run is never read."""
+    log = Path(folder) / GAIN_BENCH / where.replace(" ", "_") / "run.log"
+    if not log.is_file():
+        raise DatasheetError(f"{log}: not found")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = PRINTED.match(line.strip())
+        if not match or match["name"] not in LOGGED:
+            continue
+        if match["name"] in found:
+            raise DatasheetError(f"{log}: {match['name']} printed twice")
+        found[match["name"]] = float(match["value"])
+    absent = [name for name in LOGGED if name not in found]
+    if absent:
+        raise DatasheetError(f"{log}: no {', '.join(absent)} printed")
+    for name in ("code", "trim_code"):
+        code = found[name]
+        if code != int(code) or not 0 <= code < GAIN_CODES:
+            raise DatasheetError(f"{log}: {name} {code:g} is not a code of 0 to {GAIN_CODES - 1}")
+        found[name] = int(code)
+    if not math.isclose(found["zt_error_pct"], error, rel_tol=1e-6, abs_tol=1e-9):
+        raise DatasheetError(f"{log}: zt_error_pct {found['zt_error_pct']:g} against {error:g} in "
+                             f"values.csv, so the log is not of the same run")
+    return found
+
+
+def _by_corner(row, values, corners):
+    found = {}
+    for where, value, unit in values:
+        match = _trim_place(row, where, unit, corners)
+        if match["sample"] or match["statistic"]:
+            raise DatasheetError(f"row {row['name']}: place '{where}' is not a corner")
+        if match["corner"] in found:
+            raise DatasheetError(f"row {row['name']}: two values at {match['corner']}")
+        found[match["corner"]] = value
+    return found
+
+
+def gain_figures(rows, corners, sections, logs):
+    """Code, Zt, error and drift at each corner, and the codes of the samples, from the
+    post-layout run when it holds them."""
+    held = {row["name"]: found for row, found in sections}
+    netlist = "layout" if any("layout" in found for found in held.values()) else "schematic"
+    if not logs or netlist not in logs:
+        raise DatasheetError(f"the trim section reads the run logs of the {RUNS[netlist]} run, "
+                             f"and no folder of them was given")
+    errors, sampled, drift = gain_rows([row for row, _ in sections])
+
+    def values(row):
+        if netlist not in held[row["name"]]:
+            raise DatasheetError(f"row {row['name']}: no {RUNS[netlist]} values, which the trim "
+                                 f"section reads")
+        return held[row["name"]][netlist]
+
+    error = _by_corner(errors[0], values(errors[0]), corners)
+    for other in errors[1:]:
+        if _by_corner(other, values(other), corners) != error:
+            raise DatasheetError(f"rows {errors[0]['name']} and {other['name']}: zt_error_pct differs")
+    drifts = _by_corner(drift, values(drift), corners)
+    if set(drifts) != set(error):
+        raise DatasheetError(f"rows {errors[0]['name']} and {drift['name']}: the corners differ")
+
+    names = [name for name in corners if name in error]
+    points = {}
+    for name in names:
+        logged = read_log(logs[netlist], name, error[name])
+        points[name] = {"code": logged["code"], "zt": logged["zt_kohm"], "error": error[name],
+                        "trim_code": logged["trim_code"], "drift": drifts[name]}
+
+    samples = {}
+    if sampled:
+        for name, found in trim_samples(sampled, values(sampled), corners).items():
+            codes = [read_log(logs[netlist], f"{name} sample {number}", value)["code"]
+                     for number, value in found.items()]
+            greatest = max(sorted(found), key=found.get)
+            samples[name] = {"count": len(found), "codes": _spread(codes),
+                             "greatest": (found[greatest], greatest)}
+
+    binding = [row for row in errors if not row.get("stretch")]
+    return {"netlist": netlist, "corners": names, "points": points, "samples": samples,
+            "rows": {"error": (binding or errors)[0], "drift": drift, "sampled": sampled}}
+
+
+def gain_section(number, figures, extracted):
+    """Section lines of the transimpedance trim."""
+    names, points, rows = figures["corners"], figures["points"], figures["rows"]
+    title = f"{number}. Transimpedance trim"
+    out = [title, "=" * len(title), ""]
+    # The error rows carry no samples, so a post-layout run always holds them.
+    if figures["netlist"] == "layout":
+        source = "The figures of this section are from the post-layout run, on the extracted netlist."
+    else:
+        source = ("The figures of this section are from the pre-layout run, on the schematic, because "
+                  "the layout is not extracted yet.")
+    out += _wrap("GAIN0 to GAIN4 set a 5-bit binary code with GAIN4 as the MSB. A set bit leaves its "
+                 "trim segment in the feedback string, so a higher code gives a higher Zt. The trim "
+                 "bench reads Zt as the change of OUT between 0 and 10 uA drawn out of IN, sets the "
+                 "code by successive approximation from GAIN4 down and keeps the code of least error "
+                 "among it and its two neighbours, at the corner's own temperature and supply. The "
+                 "same search is made at 27 C and 3.3 V with the corner's process and passives, and "
+                 "the drift is the change of Zt at the corner with that code held. "
+                 f"{source}") + [""]
+
+    out += _wrap(f"The table below gives the code and Zt at each corner, the error against 100 kOhm "
+                 f"(row {rows['error']['name']}), the code trimmed at 27 C and 3.3 V and the drift "
+                 f"(row {rows['drift']['name']}).") + [""]
+    lines = [(name, points[name]["code"], f"{points[name]['zt']:.2f}", _number(points[name]["error"]),
+              points[name]["trim_code"], _number(points[name]["drift"])) for name in names]
+    out += [_table(("corner", "code", "Zt, kOhm", "error, %", "code at 27 C", "drift, %"), lines,
+                   (7, 4, 8, 9, 12, 9)), ""]
+
+    ends = [f"{name} ({points[name]['code']})" for name in names
+            if min(points[name]["code"], GAIN_CODES - 1 - points[name]["code"]) <= 1]
+    if ends:
+        out += _wrap(f"Codes 0 and {GAIN_CODES - 1} end the range, and the code lies within one step "
+                     f"of an end at {_series(ends)}.") + [""]
+
+    for name, found in figures["samples"].items():
+        value, sample = found["greatest"]
+        codes = found["codes"]
+        spread = f"is {codes[0]}" if codes[0] == codes[1] else f"runs from {codes[0]} to {codes[1]}"
+        out += _wrap(f"Over the {found['count']} mismatch samples at {name} (row "
+                     f"{rows['sampled']['name']}) the code {spread}, and the greatest error is "
+                     f"{_number(value)} % in sample {sample}.") + [""]
+    return out
+
+
+# ---------------------------------------------------------------------------
+# Blocks
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Block:
+    title:         str
+    description:   list
+    module:        object
+    pins:          dict
+    modes:         dict
+    span:          str
+    conditions:    Callable
+    section_bench: str
+    whole:         bool
+    figures:       Callable
+    section:       Callable
+    pointer:       str
+
+
+def opamp_conditions(rows, figures):
+    return ["Every row holds at the corners below with CL = 5 pF, and rows marked at the",
+            "ends also at -40 C and 125 C with 3.0 V and 3.6 V of each corner's process.",
+            "Mismatch rows take 40 samples at tt"
+            + (f", and the trim rows at {_series(figures['corners'])}." if figures else ".")]
+
+
+def tia_conditions(rows, figures):
+    sampled = sorted({row["samples"] for row in rows if row.get("samples")})
+    counts = [f"{count} samples" for count in sampled]
+    mismatch = f" Mismatch rows take {_series(counts)} at tt." if sampled else ""
+    return _wrap("Every row holds at the corners below with the photodiode modelled as 10 pF from IN "
+                 "to VSS, VREF at 0.5 V, 10 uA drawn out of IBIAS and the offset trim at code 16. Zt "
+                 "is read as the change of OUT between 0 and 10 uA of test current drawn out of IN, "
+                 "against a target of 100 kOhm. The step rows take a photocurrent step from 0 to "
+                 "10 uA at the code that the same run's search finds." + mismatch)
+
+
+BLOCKS = {
+    "opamp": Block(
+        title="opamp: two-stage Miller op-amp",
+        description=[
             "The opamp cell is a PMOS-input two-stage Miller amplifier for IHP SG13G2",
             "3.3 V devices. A PMOS pair on an NMOS mirror load drives an NMOS",
             "common-source second stage, which is compensated by a cap_cmim Miller",
             "capacitor in series with an rppd nulling resistor. The tail and the",
             "second-stage source mirror a 10 uA reference. The cell is sized for a",
-            "5 pF load, and its sizes are set in designs/opamp.toml.", ""]
+            "5 pF load, and its sizes are set in designs/opamp.toml."],
+        module=opamp, pins=OPAMP_PINS, modes=OPAMP_MODES,
+        span="corner, supply and temperature end, common-mode end and sample",
+        conditions=opamp_conditions, section_bench="trim", whole=True,
+        figures=lambda rows, corners, sections, logs: trim_figures(rows, corners, sections),
+        section=trim_section,
+        pointer="The rows of the trim bench are given in section 5 from the {run} run."),
+    "tia": Block(
+        title="tia: photodiode transimpedance amplifier",
+        description=_wrap(
+            "The tia cell is a transimpedance amplifier for a photodiode, built from the library's "
+            "opamp cell, placed whole with its offset trim DAC, and the library's primitives. The "
+            "op-amp holds IN at VREF, and the photocurrent drawn out of IN flows through an rppd "
+            "feedback string from OUT, so OUT rises by Iph Zt. The string is a fixed part of about "
+            "0.885 Zt in series with five binary-weighted trim segments next to IN, each shorted by "
+            "an NMOS switch when its GAIN bit is clear. A cap_cmim feedback capacitor across the "
+            "string sets the bandwidth and damps the step response. The sizes are set in "
+            "designs/tia.toml."),
+        module=tia, pins=TIA_PINS, modes=TIA_MODES,
+        span="corner and sample",
+        conditions=tia_conditions, section_bench=GAIN_BENCH, whole=False,
+        figures=gain_figures, section=gain_section,
+        pointer="The code and Zt at each corner are given in section 5 from the {run} run."),
+}
+
+
+def render(rows, corners, benches, values, command, date,
+           extracted=None, extracted_command=None, layout=None, *, cell, logs=None):
+    """The datasheet of a cell. logs maps a netlist to the folder of its runs, which
+    the TIA's trim section reads."""
+    if cell not in BLOCKS:
+        raise DatasheetError(f"cell '{cell}' has no datasheet, only {', '.join(BLOCKS)} have")
+    if layout is not None and layout["cell"] != cell:
+        raise DatasheetError(f"layout top cell {layout['cell']}, but the configuration's cell is {cell}")
+    block = BLOCKS[cell]
+    runs = {"schematic": (values, samples_run(command))}
+    if extracted is not None:
+        if not extracted_command:
+            raise DatasheetError("post-layout values without the command that wrote them")
+        runs["layout"] = (extracted, samples_run(extracted_command))
+    measured, missing, sizes, sections = measure(rows, corners, benches, runs, block)
+    figures = block.figures(rows, corners, sections, logs) if sections else None
+    if layout is None:
+        missing += [(row, "no layout yet") for row in sizes]
+
+    out = ["=" * 80, block.title, "=" * 80, "",
+           ".. Generated by python3 -m overtrim.datasheet from signoff's values.",
+           "   Edit the design or the generator, not this file.", ""]
+    out += ["1. Description", "==============", "", *block.description, ""]
     out += ["2. Pins", "=======", "", "The pins of the cell are listed below.", "",
-            _table(("pin", "type", "function"), _pins(), (6, 7, 44)), ""]
+            _table(("pin", "type", "function"), _pins(block), (6, 7, 44)), ""]
     corner_lines = [(c["name"], c["process"], f"{c['vdd']:.1f} V", f"{c['temp']:g} C", c["res"], c["cap"])
                     for c in corners.values()]
-    out += ["3. Conditions", "=============", "",
-            "Every row holds at the corners below with CL = 5 pF, and rows marked at the",
-            "ends also at -40 C and 125 C with 3.0 V and 3.6 V of each corner's process.",
-            "Mismatch rows take 40 samples at tt"
-            + (f", and the trim rows at {_series(figures['corners'])}." if figures else "."), "",
+    out += ["3. Conditions", "=============", "", *block.conditions(rows, figures), "",
             _table(("corner", "process", "VDD", "temp", "rppd", "cap_cmim"), corner_lines,
                    (7, 7, 5, 6, 5, 8)), ""]
 
     # Electrical characteristics
     out += ["4. Electrical characteristics", "=============================", ""]
+    unbounded = (" A row without a limit gives its value of greatest magnitude as its worst."
+                 if any("min" not in row and "max" not in row for row, _ in measured) else "")
     if extracted is None:
         words = ("The table below gives the worst value of each row on the schematic, before layout, "
-                 "over every corner, supply and temperature end, common-mode end and sample that the "
-                 "row names. The post-layout column is empty until the layout is extracted. The point "
-                 "of each worst value is given in 4.1. The values were written on "
-                 f"{date} by the command below.")
+                 f"over every {block.span} that the row names. The post-layout column is empty "
+                 "until the layout is extracted. The point of each worst value is given in 4.1."
+                 f"{unbounded} The values were written on {date} by the command below.")
         commands = [command]
     else:
-        words = ("The table below gives the worst value of each row over every corner, supply and "
-                 "temperature end, common-mode end and sample that the row names, before layout on "
-                 "the schematic and after layout on the netlist extracted from it. The shift is the "
-                 "post-layout worst value less the pre-layout one, in percent of the pre-layout value "
-                 "where it is marked %, and in the unit of the row otherwise. The two worst values "
-                 "may lie at different points, which are given in 4.1. The status is judged on the "
-                 "post-layout value where the row has one. The values were written on "
-                 f"{date} by the commands below, the first on the schematic.")
+        points = (" A row in % shifts by the difference of its two values in percentage points (pp)."
+                  if any(row.get("unit") == "%" for row, _ in measured) else "")
+        words = (f"The table below gives the worst value of each row over every {block.span} that "
+                 "the row names, before layout on the schematic and after layout on the netlist "
+                 "extracted from it. The shift is the post-layout worst value less the pre-layout "
+                 "one, in percent of the pre-layout value where it is marked %, and in the unit of "
+                 f"the row otherwise.{points} The two worst values may lie at different points, "
+                 f"which are given in 4.1.{unbounded} The status is judged on the post-layout value "
+                 f"where the row has one. The values were written on {date} by the commands below, "
+                 "the first on the schematic.")
         commands = [command, extracted_command]
     out += _wrap(words) + ["", ".. code-block:: sh", ""] + [f"   {text}" for text in commands] + [""]
     lines = []
@@ -719,8 +985,7 @@ def render(rows, corners, benches, values, command, date,
     out += [_table(("row", "min", "max", "unit", "pre-layout", "post-layout", "shift", "status"),
                    lines, (24, 5, 5, 7, 10, 11, 16, 17)), ""]
     if figures:
-        out += _wrap(f"The rows of the trim bench are given in section 5 from the "
-                     f"{RUNS[figures['netlist']]} run.") + [""]
+        out += _wrap(block.pointer.format(run=RUNS[figures["netlist"]])) + [""]
     if extracted is not None:
         for netlist, other in (("schematic", "layout"), ("layout", "schematic")):
             alone = [row["name"] for row, found in measured if set(found) == {netlist}]
@@ -742,10 +1007,10 @@ def render(rows, corners, benches, values, command, date,
                        [(row["name"], row["figure"], reason) for row, reason in missing],
                        (24, 22, 30)), ""]
 
-    # Offset trim and layout
+    # Trim and layout
     number = 5
     if figures:
-        out += trim_section(number, figures, extracted is not None)
+        out += block.section(number, figures, extracted is not None)
         number += 1
     if layout is not None:
         out += [f"{number}. Layout", "=" * len(f"{number}. Layout"), ""]
@@ -753,15 +1018,19 @@ def render(rows, corners, benches, values, command, date,
                      f"the kit's layer properties from {layout['gds']}.") + [""]
         out += [f".. figure:: {layout['picture']}", f"   :alt: layout of the {layout['cell']} cell",
                 "   :width: 100%", ""]
-        out += _wrap("The outline below is the bounding box of the top cell in the GDS, and the size "
-                     "rows of the specification are judged on it.") + [""]
-        out += [_table(("figure", "value", "unit", "row", "min", "max", "status"),
-                       layout_lines(layout, sizes), (10, 18, 4, 12, 5, 5, 17)), ""]
+        judged = ", and the size rows of the specification are judged on it" if sizes else ""
+        out += _wrap(f"The outline below is the bounding box of the top cell in the GDS{judged}.") + [""]
+        header = ("figure", "value", "unit", "row", "min", "max", "status")
+        widths = (10, 18, 4, 12, 5, 5, 17)
+        lines = layout_lines(layout, sizes)
+        if not sizes:
+            header, widths, lines = header[:3], widths[:3], [line[:3] for line in lines]
+        out += [_table(header, lines, widths), ""]
     return "\n".join(out)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="op-amp datasheet from signoff sim values")
+    parser = argparse.ArgumentParser(description="block datasheet from signoff sim values")
     parser.add_argument("config")
     parser.add_argument("values", help="values.csv of the signoff sim run on the schematic")
     parser.add_argument("--command", required=True, help="the signoff sim command that wrote the values")
@@ -769,7 +1038,7 @@ def main(argv=None):
     parser.add_argument("--extracted-command", help="the signoff sim command that wrote --extracted")
     parser.add_argument("--layout", help="GDS of the cell, for the outline")
     parser.add_argument("--picture", help="PNG of the layout written by overtrim.picture")
-    parser.add_argument("--out", default="doc/opamp.rst")
+    parser.add_argument("--out", help="datasheet to write (default: doc/CELL.rst)")
     parser.add_argument("--date", default=datetime.date.today().isoformat())
     args = parser.parse_args(argv)
     try:
@@ -778,7 +1047,12 @@ def main(argv=None):
         if bool(args.layout) != bool(args.picture):
             raise DatasheetError("--layout and --picture go together")
         rows, corners, benches = specification(args.config)
+        cell = cell_of(args.config)
+        out = Path(args.out or f"doc/{cell}.rst")
         extracted = read_values(args.extracted, "layout") if args.extracted else None
+        logs = {"schematic": Path(args.values).parent}
+        if args.extracted:
+            logs["layout"] = Path(args.extracted).parent
         layout = None
         if args.layout:
             if not Path(args.picture).is_file():
@@ -788,14 +1062,14 @@ def main(argv=None):
             except PictureError as error:
                 raise DatasheetError(str(error)) from None
             layout |= {"gds": args.layout,
-                       "picture": os.path.relpath(args.picture, Path(args.out).parent)}
+                       "picture": os.path.relpath(args.picture, out.parent)}
         text = render(rows, corners, benches, read_values(args.values), args.command, args.date,
-                      extracted, args.extracted_command, layout)
+                      extracted, args.extracted_command, layout, cell=cell, logs=logs)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(text)
-    print(args.out)
+    out.write_text(text)
+    print(out)
     return 0
 
 

@@ -1,8 +1,10 @@
 # ============================================================================
-# test_datasheet.py    op-amp datasheet generator
+# test_datasheet.py    block datasheet generator
 # ============================================================================
 
+import csv
 import re
+import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -22,6 +24,8 @@ GAIN    = {"name": "dc_gain", "figure": "loop.gain_db", "min": 75, "unit": "dB"}
 CURRENT = {"name": "supply_current", "figure": "supply.idd_ma", "max": 0.8, "unit": "mA"}
 ENDS    = {"name": "pm_ends", "figure": "loop_cm.pm_deg", "min": 55, "unit": "deg"}
 AREA    = {"name": "area", "figure": "opamp.area_um2", "max": 30000, "unit": "um2", "stretch": True}
+OPAMP   = datasheet.BLOCKS["opamp"]
+MODES   = OPAMP.modes
 
 
 def values_file(tmp_path, lines):
@@ -36,7 +40,7 @@ def values_file(tmp_path, lines):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_least_for_a_min_row_in_either_order(order):
     values = [("tt", 89.0, "dB"), ("ss", 80.0, "dB")]
-    found = datasheet.entry(GAIN, [values[index] for index in order], CORNERS)
+    found = datasheet.entry(GAIN, [values[index] for index in order], CORNERS, MODES)
     assert found["value"] == 80.0
     assert found["place"] == "ss, 125 C, 3.0 V, VCM 1.2 V"
 
@@ -44,7 +48,7 @@ def test_least_for_a_min_row_in_either_order(order):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_greatest_for_a_max_row_in_either_order(order):
     values = [("tt", 0.59, "mA"), ("ss temp=-40 vdd=3.6", 0.61, "mA")]
-    found = datasheet.entry(CURRENT, [values[index] for index in order], CORNERS)
+    found = datasheet.entry(CURRENT, [values[index] for index in order], CORNERS, MODES)
     assert found["value"] == 0.61
     assert found["place"] == "ss, -40 C, 3.6 V, VCM 1.2 V"
 
@@ -53,13 +57,13 @@ def test_greatest_for_a_max_row_in_either_order(order):
 def test_common_mode_end_follows_print_order(low, high, end):
     values = [("tt", 72.0, "deg"), ("tt", 73.0, "deg"),
               ("ss temp=125 vdd=3.0", low, "deg"), ("ss temp=125 vdd=3.0", high, "deg")]
-    found = datasheet.entry(ENDS, values, CORNERS)
+    found = datasheet.entry(ENDS, values, CORNERS, MODES)
     assert found["value"] == 61.0
     assert found["place"] == f"ss, 125 C, 3.0 V, {end}"
 
 
 def test_sample_is_named():
-    found = datasheet.entry(GAIN, [("tt sample 3", 88.0, "dB"), ("tt sample 7", 87.0, "dB")], CORNERS)
+    found = datasheet.entry(GAIN, [("tt sample 3", 88.0, "dB"), ("tt sample 7", 87.0, "dB")], CORNERS, MODES)
     assert found["place"] == "tt, 27 C, 3.3 V, VCM 1.2 V, sample 7"
 
 
@@ -85,22 +89,29 @@ def test_stretch_status_says_so():
     ("tt temp=hot",        "loop",    0, "not a corner"),
     ("tt",                 "loop",    1, "prints 1 per point"),
     ("tt",                 "loop_cm", 2, "prints 2 per point"),
-    ("tt",                 "trim",    0, "no common mode"),
+    ("tt",                 "trim",    0, "no condition"),
 ])
 def test_bad_place_fails(where, bench, index, message):
     with pytest.raises(DatasheetError, match=message):
-        datasheet.place(where, CORNERS, bench, index)
+        datasheet.place(where, CORNERS, bench, index, MODES)
 
 
 def test_unit_against_specification_fails():
     with pytest.raises(DatasheetError, match="unit"):
-        datasheet.entry(GAIN, [("tt", 89.0, "V")], CORNERS)
+        datasheet.entry(GAIN, [("tt", 89.0, "V")], CORNERS, MODES)
 
 
-def test_several_values_without_a_bound_fail():
-    row = {"name": "step", "figure": "loop.gain_db"}
+def test_several_values_between_two_bounds_fail():
+    row = {"name": "step", "figure": "loop.gain_db", "min": 0, "max": 3}
     with pytest.raises(DatasheetError, match="no single bound"):
         datasheet.worst(row, [("tt", 1.0, ""), ("ss", 2.0, "")])
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_greatest_magnitude_without_a_bound_in_either_order(order):
+    row = {"name": "drift", "figure": "loop.gain_db"}
+    values = [("tt", 0.5, ""), ("ss", -0.9, ""), ("ss", 0.89, "")]
+    assert datasheet.worst(row, [values[index] for index in order])[1] == -0.9
 
 
 @pytest.mark.parametrize("lines, message", [
@@ -131,21 +142,22 @@ def test_listed_bench_without_values_fails(tmp_path):
     rows, corners, benches = datasheet.specification(CONFIG)
     values = datasheet.read_values(values_file(tmp_path, ["dc_gain,tt,89.2,dB,schematic"]))
     with pytest.raises(DatasheetError, match="bench loop is listed but has no values"):
-        datasheet.render(rows, corners, benches, values, "signoff sim", "2026-12-25")
+        datasheet.render(rows, corners, benches, values, "signoff sim", "2026-12-25", cell="opamp")
 
 
 def test_values_of_an_unknown_row_fail(tmp_path):
     values = datasheet.read_values(values_file(tmp_path, ["dc_gain,tt,89.2,dB,schematic",
                                                           "gain_typo,tt,89.2,dB,schematic"]))
     with pytest.raises(DatasheetError, match="gain_typo"):
-        datasheet.render([GAIN], CORNERS, {"loop"}, values, "signoff sim", "2026-12-25")
+        datasheet.render([GAIN], CORNERS, {"loop"}, values, "signoff sim", "2026-12-25", cell="opamp")
 
 
 def test_rows_without_bench_are_listed_with_reason(tmp_path):
     trim = {"name": "trimmed_offset", "figure": "trim.vos_within", "min": 0.95}
     values = datasheet.read_values(values_file(tmp_path, ["dc_gain,ss,80.5,dB,schematic",
                                                           "dc_gain,tt,89.2,dB,schematic"]))
-    text = datasheet.render([GAIN, trim], CORNERS, {"loop"}, values, "signoff sim X", "2026-12-25")
+    text = datasheet.render([GAIN, trim], CORNERS, {"loop"}, values, "signoff sim X", "2026-12-25",
+                            cell="opamp")
     assert "80.5" in text and "ss, 125 C, 3.0 V, VCM 1.2 V (of 2)" in text
     assert "no trim bench yet" in text
     assert "signoff sim X" in text and "2026-12-25" in text
@@ -166,11 +178,13 @@ def test_committed_datasheet_says_it_is_generated():
     assert "signoff sim signoff/opamp.toml" in text
 
 
-def test_pins_follow_the_cell(monkeypatch):
-    assert [line[0] for line in datasheet._pins()] == datasheet.opamp.PORTS
-    monkeypatch.setattr(datasheet.opamp, "PORTS", datasheet.opamp.PORTS + ["NOPIN"])
+@pytest.mark.parametrize("cell", ["opamp", "tia"])
+def test_pins_follow_the_cell(monkeypatch, cell):
+    block = datasheet.BLOCKS[cell]
+    assert [line[0] for line in datasheet._pins(block)] == block.module.PORTS
+    monkeypatch.setattr(block.module, "PORTS", block.module.PORTS + ["NOPIN"])
     with pytest.raises(DatasheetError, match="NOPIN"):
-        datasheet._pins()
+        datasheet._pins(block)
 
 
 # ---------------------------------------------------------------------------
@@ -202,7 +216,7 @@ AFTER  = ["dc_gain,tt,88.9", "dc_gain,ss,80.2", "supply_current,tt,0.62", "suppl
 def measured(before, after, before_command=SCHEMATIC, after_command=EXTRACTED):
     runs = {"schematic": (run(before), datasheet.samples_run(before_command)),
             "layout":    (run(after), datasheet.samples_run(after_command))}
-    found, *_ = datasheet.measure(SMALL, CORNERS, BENCHES, runs)
+    found, *_ = datasheet.measure(SMALL, CORNERS, BENCHES, runs, OPAMP)
     return {row["name"]: entries for row, entries in found}
 
 
@@ -276,14 +290,14 @@ def test_post_layout_values_of_an_unknown_row_fail():
     runs = {"schematic": (run(BEFORE), True),
             "layout":    (run(AFTER) | {"gain_typo": [("tt", 1.0, "dB")]}, False)}
     with pytest.raises(DatasheetError, match="post-layout values of rows not in the specification: gain_typo"):
-        datasheet.measure(SMALL, CORNERS, BENCHES, runs)
+        datasheet.measure(SMALL, CORNERS, BENCHES, runs, OPAMP)
 
 
 def test_values_of_a_row_without_bench_fail():
     trim = {"name": "trimmed_offset", "figure": "trim.vos_within", "min": 0.95}
     runs = {"schematic": (run(BEFORE) | {"trimmed_offset": [("tt", 1.0, "")]}, True)}
     with pytest.raises(DatasheetError, match="no bench trim"):
-        datasheet.measure(SMALL + [trim], CORNERS, BENCHES, runs)
+        datasheet.measure(SMALL + [trim], CORNERS, BENCHES, runs, OPAMP)
 
 
 @pytest.mark.parametrize("after, expected", [("74.99", "not met"), ("75.0", "met")])
@@ -293,14 +307,15 @@ def test_status_is_judged_on_the_post_layout_value(tmp_path, after, expected):
     after = datasheet.read_values(values_file(tmp_path / "after", [f"dc_gain,tt,{after},dB,layout"]),
                                   "layout")
     text = datasheet.render([GAIN], CORNERS, {"loop"}, before, "signoff sim", "2026-12-25",
-                            after, "signoff sim --out x")
+                            after, "signoff sim --out x", cell="opamp")
     line = next(line for line in text.splitlines() if line.startswith("dc_gain "))
     assert line.endswith(f"  {expected}")
 
 
 def test_schematic_alone_leaves_post_layout_empty(tmp_path):
     values = datasheet.read_values(values_file(tmp_path, ["dc_gain,tt,89.2,dB,schematic"]))
-    text = datasheet.render([GAIN, AREA], CORNERS, {"loop"}, values, "signoff sim", "2026-12-25")
+    text = datasheet.render([GAIN, AREA], CORNERS, {"loop"}, values, "signoff sim", "2026-12-25",
+                            cell="opamp")
     line = next(line for line in text.splitlines() if line.startswith("dc_gain "))
     assert line.split() == ["dc_gain", "75", "dB", "89.2", "met"]
     assert "empty until the layout is extracted" in " ".join(text.split())
@@ -310,7 +325,8 @@ def test_schematic_alone_leaves_post_layout_empty(tmp_path):
 def test_post_layout_values_without_command_fail(tmp_path):
     values = datasheet.read_values(values_file(tmp_path, ["dc_gain,tt,89.2,dB,schematic"]))
     with pytest.raises(DatasheetError, match="without the command"):
-        datasheet.render([GAIN], CORNERS, {"loop"}, values, "signoff sim", "2026-12-25", values, "")
+        datasheet.render([GAIN], CORNERS, {"loop"}, values, "signoff sim", "2026-12-25", values, "",
+                         cell="opamp")
 
 
 @pytest.mark.parametrize("lines, message", [
@@ -442,7 +458,7 @@ def trim_values(tmp_path, change=None, netlist="schematic"):
 def trim_figures(values, rows=None, corners=None):
     spec_rows, spec_corners, benches = datasheet.specification(TRIM_CONFIG)
     rows, corners = rows or spec_rows, corners or spec_corners
-    _, _, _, trims = datasheet.measure(rows, corners, benches, {"schematic": (values, True)})
+    _, _, _, trims = datasheet.measure(rows, corners, benches, {"schematic": (values, True)}, OPAMP)
     return datasheet.trim_figures(rows, corners, trims)
 
 
@@ -538,7 +554,8 @@ def test_trim_yield_at_its_limit(tmp_path, value, expected):
     change = replaced('trimmed_offset,"ss, mean of 3 samples",0.6666666667,,schematic',
                       f'trimmed_offset,"ss, mean of 3 samples",{value},,schematic')
     rows, corners, benches = datasheet.specification(TRIM_CONFIG)
-    text = datasheet.render(rows, corners, benches, trim_values(tmp_path, change), TRIM_COMMAND, "2026-12-25")
+    text = datasheet.render(rows, corners, benches, trim_values(tmp_path, change), TRIM_COMMAND, "2026-12-25",
+                            cell="opamp")
     assert cells(text, "trimmed_offset", "5.5 Yield")[-1] == expected
 
 
@@ -550,7 +567,8 @@ def test_trimmed_offset_at_its_limit(tmp_path, value, expected, bin, count):
     change = replaced("trimmed_offset_value,ss sample 1,300.5,uV,schematic",
                       f"trimmed_offset_value,ss sample 1,{value},uV,schematic")
     rows, corners, benches = datasheet.specification(TRIM_CONFIG)
-    text = datasheet.render(rows, corners, benches, trim_values(tmp_path, change), TRIM_COMMAND, "2026-12-25")
+    text = datasheet.render(rows, corners, benches, trim_values(tmp_path, change), TRIM_COMMAND, "2026-12-25",
+                            cell="opamp")
     assert f"Row trimmed_offset_value allows 300 uV in every sample and {expected}" in " ".join(text.split())
     assert cells(text, bin, "5.3 Offset after trim")[2] == count
 
@@ -564,7 +582,7 @@ def test_trim_section_from_the_post_layout_run(tmp_path):
     layout = {"cell": "opamp", "left": 0.0, "bottom": 0.0, "width": 120.0, "height": 80.0, "area": 9600.0,
               "gds": "opamp.gds", "picture": "opamp_layout.png"}
     text = datasheet.render(rows, corners, benches, before, TRIM_COMMAND, "2026-12-25",
-                            after, "signoff sim trim.toml loop trim --out x", layout)
+                            after, "signoff sim trim.toml loop trim --out x", layout, cell="opamp")
     flat = " ".join(text.split())
     assert "The figures of this section are from the post-layout run, on the extracted netlist." in flat
     assert cells(text, "0 to 50", "5.3 Offset after trim") == ["0 to 50", "1", "0"]
@@ -576,7 +594,7 @@ def test_trim_section_falls_back_to_the_schematic(tmp_path):
     before = trim_values(tmp_path / "before")
     after = trim_values(tmp_path / "after", lambda lines: lines[:2], netlist="layout")
     text = datasheet.render(rows, corners, benches, before, TRIM_COMMAND, "2026-12-25",
-                            after, "signoff sim trim.toml loop trim --samples 0 --out x")
+                            after, "signoff sim trim.toml loop trim --samples 0 --out x", cell="opamp")
     flat = " ".join(text.split())
     assert "from the pre-layout run, on the schematic, because the post-layout run left its samples out" in flat
     assert cells(text, "0 to 50", "5.3 Offset after trim") == ["0 to 50", "2", "0"]
@@ -639,3 +657,263 @@ def test_garbled_vos_limit_fails(tmp_path, params, message):
     corners = {name: dict(corner, params=params.get(name, {})) for name, corner in corners.items()}
     with pytest.raises(DatasheetError, match=re.escape(message)):
         trim_figures(trim_values(tmp_path), corners=corners)
+
+
+# ---------------------------------------------------------------------------
+# TIA
+# ---------------------------------------------------------------------------
+# The TIA case has two corners and two samples in each run. Each row's
+# worst moves to the other corner or sample after layout, and the drift's
+# greatest magnitude is positive before layout and negative after it.
+
+TIA_CASE      = CASES / "tia"
+TIA_SCHEMATIC = "signoff sim tia.toml tia_supply tia_trim tia_step --schematic --out build/datasheet_tia"
+TIA_EXTRACTED = "signoff sim tia.toml tia_supply tia_trim tia_step --out build/datasheet_tia_extracted"
+TIA_SECTION   = "5. Transimpedance trim"
+
+
+def tia_case(tmp_path, change=None, reverse=False):
+    """A copy of the TIA case, the value lines of each run edited by change(run, lines)."""
+    case = tmp_path / "case"
+    shutil.copytree(TIA_CASE, case)
+    for run in ("schematic", "extracted"):
+        path = case / run / "values.csv"
+        header, *lines = path.read_text().splitlines()
+        if change:
+            lines = change(run, lines)
+        if reverse:
+            lines = lines[::-1]
+        path.write_text("\n".join([header, *lines]) + "\n")
+    return case
+
+
+def tia_main(case, **changes):
+    out = case / "doc" / "tia.rst"
+    out.parent.mkdir(exist_ok=True)
+    given = {"--command": TIA_SCHEMATIC, "--extracted": str(case / "extracted" / "values.csv"),
+             "--extracted-command": TIA_EXTRACTED, "--out": str(out), "--date": "2026-12-25"} | changes
+    words = [str(case / "tia.toml"), str(case / "schematic" / "values.csv")]
+    for key, value in given.items():
+        if value is not None:
+            words += [key, value]
+    return datasheet.main(words), out
+
+
+def in_run(wanted, old, new):
+    def change(run, lines):
+        if run != wanted:
+            return lines
+        assert lines.count(old) == 1, old
+        return [new if line == old else line for line in lines]
+    return change
+
+
+def test_tia_case_gives_both_columns(tmp_path):
+    status, out = tia_main(tia_case(tmp_path))
+    assert status == 0
+    text = out.read_text()
+    flat = " ".join(text.split())
+    table = "4. Electrical characteristics"
+    assert cells(text, "supply_current", table) == ["supply_current", "0.8", "mA", "0.452", "0.455",
+                                                   "+0.664 %", "met"]
+    assert cells(text, "transimpedance_error", table) == ["transimpedance_error", "1", "%", "0.31", "0.4",
+                                                         "+0.09 pp", "met (stretch)"]
+    assert cells(text, "transimpedance_error_mc", table)[3:6] == ["0.27", "0.3", "+0.03 pp"]
+    assert cells(text, "step_overshoot", table)[3:6] == ["1.5", "2", "+0.5 pp"]
+    assert cells(text, "transimpedance_drift", table) == ["transimpedance_drift", "%", "2.25", "-2.5",
+                                                         "-4.75 pp", "measured"]
+    assert cells(text, "transimpedance_trimmed", table)[-1] == "met"
+
+    points = "4.1 Worst points"
+    assert cells(text, "supply_current", points)[1:] == ["ss, 125 C, 3.0 V, Iph 0 (of 2)",
+                                                        "tt, 27 C, 3.3 V, Iph 0 (of 2)"]
+    assert cells(text, "transimpedance_error", points)[1:] == ["tt, 27 C, 3.3 V, Iph 0 and 10 uA (of 2)",
+                                                              "ss, 125 C, 3.0 V, Iph 0 and 10 uA (of 2)"]
+    assert cells(text, "transimpedance_error_mc", points)[1:] == [
+        "tt, 27 C, 3.3 V, Iph 0 and 10 uA, sample 2 (of 2)", "tt, 27 C, 3.3 V, Iph 0 and 10 uA, sample 1 (of 2)"]
+    assert cells(text, "step_overshoot", points)[1:] == ["ss, 125 C, 3.0 V, Iph step 0 to 10 uA (of 2)",
+                                                        "tt, 27 C, 3.3 V, Iph step 0 to 10 uA (of 2)"]
+
+    assert cells(text, "GAIN4", "2. Pins") == ["GAIN4", "input", "Zt trim bit 4, GAIN4 is the MSB"]
+    assert "Mismatch rows take 2 samples at tt." in flat
+    assert "A row without a limit gives its value of greatest magnitude as its worst." in flat
+    assert TIA_SCHEMATIC in text and TIA_EXTRACTED in text
+
+    assert "from the post-layout run, on the extracted netlist" in flat
+    assert cells(text, "tt", TIA_SECTION) == ["tt", "16", "100.05", "0.05", "16", "0"]
+    assert cells(text, "ss", TIA_SECTION) == ["ss", "0", "100.40", "0.4", "3", "-2.5"]
+    assert "the code lies within one step of an end at ss (0)." in flat
+    assert "the code runs from 14 to 16, and the greatest error is 0.3 % in sample 1." in flat
+
+
+def test_tia_case_in_either_order(tmp_path):
+    forward = tia_main(tia_case(tmp_path / "forward"))[1].read_text()
+    backward = tia_main(tia_case(tmp_path / "backward", reverse=True))[1].read_text()
+    assert backward == forward
+
+
+def test_tia_section_from_the_schematic_alone(tmp_path):
+    status, out = tia_main(tia_case(tmp_path), **{"--extracted": None, "--extracted-command": None})
+    assert status == 0
+    text = out.read_text()
+    assert "because the layout is not extracted yet" in " ".join(text.split())
+    assert cells(text, "ss", TIA_SECTION) == ["ss", "1", "100.02", "0.02", "4", "2.25"]
+    assert "the code runs from 15 to 16, and the greatest error is 0.27 % in sample 2." in " ".join(text.split())
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda run, lines: [line for line in lines if not line.startswith("transimpedance_drift,")]
+     if run == "extracted" else lines,
+     "row transimpedance_drift: bench tia_trim is listed but has no values on the layout"),
+    (in_run("extracted", "supply_current,ss,0.451,mA,layout", "supply_current,ss,high,mA,layout"),
+     "value 'high' is not a number"),
+    (in_run("extracted", "supply_current,ss,0.451,mA,layout", "supply_current,ss,0.451,mA"),
+     "4 fields"),
+    (in_run("extracted", "supply_current,tt,0.455,mA,layout", "supply_current,tt,0.455,uA,layout"),
+     "unit ['mA', 'uA'] against mA"),
+    (in_run("schematic", "step_overshoot,ss,1.5,%,schematic", "step_overshoot,sf,1.5,%,schematic"),
+     "the runs differ at 'sf'"),
+    (in_run("extracted", "transimpedance_trimmed,ss,0.4,%,layout", "transimpedance_trimmed,ss,0.41,%,layout"),
+     "rows transimpedance_error and transimpedance_trimmed: zt_error_pct differs"),
+    (lambda run, lines: [line.replace("drift,ss,", "drift,ss sample 1,") for line in lines],
+     "row transimpedance_drift: place 'ss sample 1' is not a corner"),
+])
+def test_missing_or_garbled_tia_row_fails(tmp_path, capsys, change, message):
+    status, out = tia_main(tia_case(tmp_path, change))
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def edit_log(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, old
+    path.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("point, old, new, message", [
+    ("ss",          "\ncode = 0.0000000000e+00\n",    "\ncode = 3.1500000000e+01\n", "code 31.5 is not a code of 0 to 31"),
+    ("ss",          "\ncode = 0.0000000000e+00\n",    "\ncode = 3.2000000000e+01\n", "code 32 is not a code of 0 to 31"),
+    ("ss",          "trim_code = 3.0000000000e+00\n", "trim_code = -1\n",          "trim_code -1 is not a code"),
+    ("ss",          "\ncode = 0.0000000000e+00\n",    "\n",                        "no code printed"),
+    ("tt",          "zt_kohm = 1.0005000000e+02\n",   "zt_kohm = wide\n",          "no zt_kohm printed"),
+    ("ss",          "zt_error_pct = 4.0000000000e-01\n", "zt_error_pct = 4.1000000000e-01\n",
+     "so the log is not of the same run"),
+    ("tt_sample_2", "\ncode = 1.6000000000e+01\n",    "\ncode = 1.6000000000e+01\ncode = 1.5000000000e+01\n",
+     "code printed twice"),
+])
+def test_garbled_tia_run_log_fails(tmp_path, capsys, point, old, new, message):
+    case = tia_case(tmp_path)
+    edit_log(case / "extracted" / "tia_trim" / point / "run.log", old, new)
+    status, out = tia_main(case)
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_tia_run_log_fails(tmp_path, capsys):
+    case = tia_case(tmp_path)
+    shutil.rmtree(case / "extracted" / "tia_trim" / "tt_sample_1")
+    assert tia_main(case)[0] == 1
+    assert "tt_sample_1/run.log: not found" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value, expected", [("1.0", "met"), ("1.0001", "not met")])
+def test_trimmed_transimpedance_at_its_limit(tmp_path, value, expected):
+    change = in_run("extracted", "transimpedance_trimmed,ss,0.4,%,layout",
+                    f"transimpedance_trimmed,ss,{value},%,layout")
+    both = lambda run, lines: in_run("extracted", "transimpedance_error,ss,0.4,%,layout",
+                                     f"transimpedance_error,ss,{value},%,layout")(run, change(run, lines))
+    case = tia_case(tmp_path, both)
+    edit_log(case / "extracted" / "tia_trim" / "ss" / "run.log", "zt_error_pct = 4.0000000000e-01",
+             f"zt_error_pct = {float(value):.10e}")
+    status, out = tia_main(case)
+    assert status == 0
+    assert cells(out.read_text(), "transimpedance_trimmed", "4. Electrical characteristics")[-1] == expected
+
+
+def test_tia_section_without_logs_fails(tmp_path):
+    case = tia_case(tmp_path)
+    rows, corners, benches = datasheet.specification(case / "tia.toml")
+    values = datasheet.read_values(case / "schematic" / "values.csv")
+    with pytest.raises(DatasheetError, match="no folder of them was given"):
+        datasheet.render(rows, corners, benches, values, TIA_SCHEMATIC, "2026-12-25", cell="tia")
+
+
+def test_tia_section_without_its_drift_row_fails(tmp_path):
+    case = tia_case(tmp_path)
+    rows, corners, benches = datasheet.specification(case / "tia.toml")
+    rows = [row for row in rows if row["name"] != "transimpedance_drift"]
+    values = datasheet.read_values(case / "schematic" / "values.csv")
+    del values["transimpedance_drift"]
+    with pytest.raises(DatasheetError, match=re.escape("the specification has 2, 1 and 0")):
+        datasheet.render(rows, corners, benches, values, TIA_SCHEMATIC, "2026-12-25", cell="tia",
+                         logs={"schematic": case / "schematic"})
+
+
+def test_layout_of_another_cell_than_the_configuration_fails(tmp_path):
+    case = tia_case(tmp_path)
+    rows, corners, benches = datasheet.specification(case / "tia.toml")
+    values = datasheet.read_values(case / "schematic" / "values.csv")
+    layout = dict(outline(120.0, 80.0), gds="opamp.gds", picture="opamp_layout.png")
+    with pytest.raises(DatasheetError, match="layout top cell opamp, but the configuration's cell is tia"):
+        datasheet.render(rows, corners, benches, values, TIA_SCHEMATIC, "2026-12-25", layout=layout,
+                         cell="tia", logs={"schematic": case / "schematic"})
+
+
+@pytest.mark.parametrize("cells_text, message", [
+    ("",                                                  "0 [[cell]] entries"),
+    ('[[cell]]\nname = "tia"\n[[cell]]\nname = "opamp"\n', "2 [[cell]] entries"),
+    ('[[cell]]\nname = "csa"\n',                           "cell 'csa' has no datasheet"),
+])
+def test_configuration_without_one_known_cell_fails(tmp_path, cells_text, message):
+    config = tmp_path / "block.toml"
+    config.write_text(cells_text)
+    with pytest.raises(DatasheetError, match=re.escape(message)):
+        datasheet.cell_of(config)
+
+
+# ---------------------------------------------------------------------------
+# TIA datasheet against its runs
+# ---------------------------------------------------------------------------
+# tests/cases/datasheet/tia_run holds the spec/values.csv of both runs of
+# make datasheet-tia, which copies them there when it writes doc/tia.rst.
+# The worst of each row is found here again without the generator.
+
+TIA_RUN = CASES / "tia_run"
+
+
+def run_values(path):
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        found = {}
+        for line in reader:
+            found.setdefault(line["row"], []).append((line["where"], float(line["value"])))
+    return found
+
+
+def test_tia_datasheet_against_the_run_values():
+    text = (ROOT / "doc" / "tia.rst").read_text()
+    rows, _, _ = datasheet.specification(ROOT / "signoff" / "tia.toml")
+    before = run_values(TIA_RUN / "schematic.csv")
+    after = run_values(TIA_RUN / "extracted.csv")
+    assert set(before) == set(after) == {row["name"] for row in rows}
+    for row in rows:
+        figures = []
+        for values in (before[row["name"]], after[row["name"]]):
+            numbers = [value for _, value in values]
+            if "max" in row:
+                figures.append(max(numbers))
+            elif "min" in row:
+                figures.append(min(numbers))
+            else:
+                figures.append(max(numbers, key=abs))
+        found = cells(text, row["name"], "4. Electrical characteristics")
+        assert found[found.index(row["unit"]) + 1:][:2] == [f"{figure:.4g}" for figure in figures], (
+            f"doc/tia.rst is not from the values in {TIA_RUN}: run make datasheet-tia")
+
+    errors = dict(after["transimpedance_trimmed"])
+    drifts = dict(after["transimpedance_drift"])
+    for corner in ("tt", "ss", "ff", "ss_bcs", "ff_wcs"):
+        found = cells(text, corner, TIA_SECTION)
+        assert (found[3], found[5]) == (f"{errors[corner]:.4g}", f"{drifts[corner]:.4g}")

@@ -24,6 +24,9 @@ temp    = 125
 res     = "wcs"
 cap     = "wcs"
 
+[[cell]]
+name = "opamp"
+
 [[bench]]
 name = "loop"
 deck = "benches/loop.sp"

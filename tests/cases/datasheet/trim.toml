@@ -26,6 +26,9 @@ res     = "wcs"
 cap     = "wcs"
 params  = {vos_limit = 300e-6}
 
+[[cell]]
+name = "opamp"
+
 [[bench]]
 name = "loop"
 deck = "benches/loop.sp"
