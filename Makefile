@@ -142,31 +142,27 @@ $(PICTURE_TIA): build/gds/tia.gds overtrim/picture.py | packages
 
 datasheet: datasheet-opamp datasheet-tia
 
-datasheet-opamp: netlists $(PICTURE)
-	@rm -f build/datasheet/spec/values.csv build/datasheet_extracted/spec/values.csv
+# $(call datasheet,BLOCK,SCHEMATIC_RUN,EXTRACTED_RUN,SCHEMATIC_OUT,EXTRACTED_OUT,PICTURE,THEN)
+# runs both simulations, writes doc/BLOCK.rst and then the THEN command.
+define datasheet
+	@rm -f $(4)/spec/values.csv $(5)/spec/values.csv
 	@status=0; \
-	echo "$(DATASHEET_RUN)"; $(DATASHEET_RUN) || status=1; \
-	echo "$(EXTRACTED_RUN)"; $(EXTRACTED_RUN) || status=1; \
-	$(PYTHON) -m overtrim.datasheet signoff/opamp.toml build/datasheet/spec/values.csv \
-	  --command "$(DATASHEET_RUN)" \
-	  --extracted build/datasheet_extracted/spec/values.csv \
-	  --extracted-command "$(EXTRACTED_RUN)" \
-	  --layout build/gds/opamp.gds --picture $(PICTURE) --out doc/opamp.rst || exit 1; \
+	echo "$(2)"; $(2) || status=1; \
+	echo "$(3)"; $(3) || status=1; \
+	$(PYTHON) -m overtrim.datasheet signoff/$(1).toml $(4)/spec/values.csv \
+	  --command "$(2)" \
+	  --extracted $(5)/spec/values.csv \
+	  --extracted-command "$(3)" \
+	  --layout build/gds/$(1).gds --picture $(6) --out doc/$(1).rst || exit 1; \
+	$(7) || exit 1; \
 	exit $$status
+endef
+
+datasheet-opamp: netlists $(PICTURE)
+	$(call datasheet,opamp,$(DATASHEET_RUN),$(EXTRACTED_RUN),build/datasheet,build/datasheet_extracted,$(PICTURE),true)
 
 datasheet-tia: netlists $(PICTURE_TIA)
-	@rm -f build/datasheet_tia/spec/values.csv build/datasheet_tia_extracted/spec/values.csv
-	@status=0; \
-	echo "$(DATASHEET_TIA_RUN)"; $(DATASHEET_TIA_RUN) || status=1; \
-	echo "$(EXTRACTED_TIA_RUN)"; $(EXTRACTED_TIA_RUN) || status=1; \
-	$(PYTHON) -m overtrim.datasheet signoff/tia.toml build/datasheet_tia/spec/values.csv \
-	  --command "$(DATASHEET_TIA_RUN)" \
-	  --extracted build/datasheet_tia_extracted/spec/values.csv \
-	  --extracted-command "$(EXTRACTED_TIA_RUN)" \
-	  --layout build/gds/tia.gds --picture $(PICTURE_TIA) --out doc/tia.rst || exit 1; \
-	cp build/datasheet_tia/spec/values.csv $(TIA_RUN_VALUES)/schematic.csv && \
-	cp build/datasheet_tia_extracted/spec/values.csv $(TIA_RUN_VALUES)/extracted.csv || exit 1; \
-	exit $$status
+	$(call datasheet,tia,$(DATASHEET_TIA_RUN),$(EXTRACTED_TIA_RUN),build/datasheet_tia,build/datasheet_tia_extracted,$(PICTURE_TIA),cp build/datasheet_tia/spec/values.csv $(TIA_RUN_VALUES)/schematic.csv && cp build/datasheet_tia_extracted/spec/values.csv $(TIA_RUN_VALUES)/extracted.csv)
 
 # ---------------------------------------------------------------------------
 # Own checks

@@ -2,7 +2,6 @@
 # opamp.py    op-amp design record and flat netlist
 # ============================================================================
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -635,12 +634,11 @@ def write(record_path, out_dir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the op-amp netlist from its design record")
-    parser.add_argument("record")
-    parser.add_argument("--out", default="cells")
-    parser.add_argument("--primitives", metavar="RECORD",
-                        help="write the primitive cells' record at the op-amp's sizes instead")
-    args = parser.parse_args(argv)
+    primitives_option = (("--primitives",), {
+        "metavar": "RECORD",
+        "help":    "write the primitive cells' record at the op-amp's sizes instead"})
+    args = record.writer_arguments("write the op-amp netlist from its design record", argv,
+                                   primitives_option)
     if args.primitives:
         return record.command(CELL, lambda: [write_primitives(args.record, args.primitives)],
                               Path(args.primitives).parent)

@@ -2,6 +2,7 @@
 # record.py    design record reader
 # ============================================================================
 
+import argparse
 import sys
 import tomllib
 from pathlib import Path
@@ -42,6 +43,17 @@ def write_file(folder, name, text):
     target = folder / name
     target.write_text(text)
     return target
+
+
+def writer_arguments(description, argv, *options):
+    """A writer's arguments: the record, --out (cells by default) and each of options,
+    given as the (names, keywords) of argparse's add_argument."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("record")
+    parser.add_argument("--out", default="cells")
+    for names, keywords in options:
+        parser.add_argument(*names, **keywords)
+    return parser.parse_args(argv)
 
 
 def command(name, action, folder):

@@ -6,7 +6,6 @@
 # to GAIN4, and Cf across the string. The record is read with the op-amp's
 # own checks, and the op-amp's subcircuit is written by the op-amp's writer.
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -190,10 +189,7 @@ def write(record_path, out_dir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the TIA netlist from its design record")
-    parser.add_argument("record")
-    parser.add_argument("--out", default="cells")
-    args = parser.parse_args(argv)
+    args = record.writer_arguments("write the TIA netlist from its design record", argv)
     return record.command(CELL, lambda: [write(args.record, args.out)], args.out)
 
 
