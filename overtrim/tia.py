@@ -23,9 +23,10 @@ GAIN_PINS = [f"GAIN{bit}" for bit in range(GAIN_BITS)]
 PORTS     = ["VDD", "VSS", "IN", "VREF", "OUT", "IBIAS"] + opamp.TRIM_PINS + GAIN_PINS
 WEIGHTS   = opamp.WEIGHTS
 
-# The op-amp's pins in its subcircuit's order, as the TIA wires them.
-OPAMP_NETS = {"VDD": "VDD", "VSS": "VSS", "INP": "VREF", "INN": "IN", "OUT": "OUT",
-              "IBIAS": "IBIAS", **{pin: pin for pin in opamp.TRIM_PINS}}
+# The op-amp's instance, and its pins as the TIA wires them
+OPAMP_INSTANCE = "XA"
+OPAMP_NETS     = {"VDD": "VDD", "VSS": "VSS", "INP": "VREF", "INN": "IN", "OUT": "OUT",
+                  "IBIAS": "IBIAS", **{pin: pin for pin in opamp.TRIM_PINS}}
 
 GAIN_DEVICES = {
     "switch": ("nmos", "switch across a bit's segments, on when the bit is clear"),
@@ -146,7 +147,7 @@ def tia_lines(design):
     nets = " ".join(OPAMP_NETS[pin] for pin in opamp.PORTS)
     lines = [f".subckt {CELL} {' '.join(PORTS)}",
              "* the op-amp, placed whole with its trim DAC",
-             f"XA {nets} {opamp.CELL}",
+             f"{OPAMP_INSTANCE} {nets} {opamp.CELL}",
              f"* cf {design.cf_units} x cap_cmim {design.cf_side:g}/{design.cf_side:g} um, "
              f"top plate on IN"]
     for unit in range(1, design.cf_units + 1):

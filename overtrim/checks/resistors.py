@@ -343,9 +343,8 @@ def placed(plan, instance, ports):
 
 def tia_plans(design):
     """The TIA's rppd arrays: the op-amp's inside its instance, the fixed string, the trim."""
-    instance = next(line.split()[0] for line in tia.tia_lines(design)
-                    if line.split()[-1] == opamp.CELL)
-    inside = [placed(dataclasses.replace(plan, cell=tia.CELL), instance, tia.OPAMP_NETS)
+    inside = [placed(dataclasses.replace(plan, cell=tia.CELL), tia.OPAMP_INSTANCE,
+                     tia.OPAMP_NETS)
               for plan in opamp_plans(design.opamp)]
     text = "\n".join(tia.tia_lines(design))
     drawn = feedback.plans(design)

@@ -457,8 +457,7 @@ class Assembly(Floor):
                     continue
                 row.vias.append(centre + ("Metal1", "Metal3"))
                 row.stubs.append(Stub(net, *centre))
-            row.stubs.append(Stub("VSS", where.x(cell.ring.side_centre("left")),
-                                  where.y(cell.ring.side_centre("bottom"))))
+            self.tie(row, where)
             x = where.x(cell.ring.outer[2]) + RING_SPACE
 
         cc, names = passives[2]
