@@ -19,8 +19,9 @@ SOURCES    := $(wildcard overtrim/*.py overtrim/layout/*.py)
 GDS        := $(PRIMITIVES:%=build/gds/%.gds)
 NETLISTS   := $(PRIMITIVES:%=cells/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFFS   := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all packages layout netlists tables size search datasheet check check-layout check-layout-opamp check-layout-tia check-resistors check-latchup check-latchup-opamp check-latchup-tia check-spacing check-spacing-opamp check-spacing-tia test pytest signoff clean
+.PHONY: all packages layout netlists tables size search datasheet check check-layout check-layout-opamp check-layout-tia check-resistors check-latchup check-latchup-opamp check-latchup-tia check-spacing check-spacing-opamp check-spacing-tia test pytest signoff $(SIGNOFFS) clean
 
 all: packages layout netlists
 
@@ -221,19 +222,20 @@ check-resistors: all
 # Every step is run even after a failure, and the target fails at the end
 # if pytest, an own check or any sign-off run failed. pytest keeps about one
 # core busy, so it runs beside the own checks and sign-off, two jobs at a
-# time, and each job's output is printed whole when it ends.
+# time, and each job's output is printed whole when it ends. The op-amp's
+# sign-off, the longest job, starts first; the other configurations each
+# take the slot that pytest leaves, so no core waits on the op-amp's faults.
 test: all
-	@$(MAKE) --no-print-directory --keep-going --jobs=2 --output-sync=target pytest check signoff
+	@$(MAKE) --no-print-directory --keep-going --jobs=2 --output-sync=target \
+	  signoff-opamp pytest check $(filter-out signoff-opamp,$(SIGNOFFS))
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	@status=0; \
-	for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; \
-	exit $$status
+signoff: $(SIGNOFFS)
+
+$(SIGNOFFS): signoff-%: all
+	$(SIGNOFF) run signoff/$*.toml
 
 clean:
 	rm -rf build

@@ -866,11 +866,24 @@ class Block:
     pointer:       str
 
 
+LOOP_BENCHES = ("loop", "loop_cm")
+LOOP_CONDITIONS = (
+    "The gain, crossing and phase-margin rows hold where the loop benches measure them: INP "
+    "driven from an ideal source and OUT at 1.2 V, and at the common-mode ends INN at 0.2 V or "
+    "VDD - 1.4 V with OUT held at VDD/2 by a level shift in the feedback path. They are not "
+    "claimed at other output levels or from other sources. With OUT near VSS, as in a unity "
+    "follower at the lowest input common mode, the second stage's M6 leaves saturation and the "
+    "DC gain is far below 75 dB. A resistance in series with INP lowers the phase margin.")
+
+
 def opamp_conditions(rows, figures):
-    return ["Every row holds at the corners below with CL = 5 pF, and rows marked at the",
-            "ends also at -40 C and 125 C with 3.0 V and 3.6 V of each corner's process.",
-            "Mismatch rows take 40 samples at tt"
-            + (f", and the trim rows at {_series(figures['corners'])}." if figures else ".")]
+    lines = ["Every row holds at the corners below with CL = 5 pF, and rows marked at the",
+             "ends also at -40 C and 125 C with 3.0 V and 3.6 V of each corner's process.",
+             "Mismatch rows take 40 samples at tt"
+             + (f", and the trim rows at {_series(figures['corners'])}." if figures else ".")]
+    if any(row["figure"].split(".")[0] in LOOP_BENCHES for row in rows):
+        lines += ["", *_wrap(LOOP_CONDITIONS)]
+    return lines
 
 
 def tia_conditions(rows, figures):

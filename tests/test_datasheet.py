@@ -178,6 +178,22 @@ def test_committed_datasheet_says_it_is_generated():
     assert "signoff sim signoff/opamp.toml" in text
 
 
+def test_committed_datasheet_holds_its_generators_conditions():
+    rows, _, _ = datasheet.specification(CONFIG)
+    lines = datasheet.opamp_conditions(rows, {"corners": ["tt", "ss", "ff"]})
+    text = (ROOT / "doc" / "opamp.rst").read_text()
+    section = text.split("3. Conditions\n=============\n\n", 1)[1]
+    assert section.startswith("\n".join(lines) + "\n\n")
+    assert "OUT at 1.2 V" in section and "ideal source" in section
+
+
+@pytest.mark.parametrize("rows, said", [([CURRENT], False), ([GAIN], True), ([CURRENT, ENDS], True)])
+def test_loop_conditions_only_with_loop_rows(rows, said):
+    text = " ".join(datasheet.opamp_conditions(rows, None))
+    assert ("OUT at 1.2 V" in text) is said
+    assert text.startswith("Every row holds at the corners below with CL = 5 pF")
+
+
 @pytest.mark.parametrize("cell", ["opamp", "tia"])
 def test_pins_follow_the_cell(monkeypatch, cell):
     block = datasheet.BLOCKS[cell]
