@@ -867,13 +867,22 @@ class Block:
 
 
 LOOP_BENCHES = ("loop", "loop_cm")
-LOOP_CONDITIONS = (
-    "The gain, crossing and phase-margin rows hold where the loop benches measure them: INP "
-    "driven from an ideal source and OUT at 1.2 V, and at the common-mode ends INN at 0.2 V or "
-    "VDD - 1.4 V with OUT held at VDD/2 by a level shift in the feedback path. They are not "
-    "claimed at other output levels or from other sources. With OUT near VSS, as in a unity "
-    "follower at the lowest input common mode, the second stage's M6 leaves saturation and the "
-    "DC gain is far below 75 dB. A resistance in series with INP lowers the phase margin.")
+
+
+def loop_conditions(rows):
+    """Where the loop benches measure the gain, crossing and phase-margin rows, and
+    what is not claimed, with the least gain that a gain row asks for."""
+    gains = [row["min"] for row in rows if row["figure"].split(".")[0] in LOOP_BENCHES
+             and row["figure"].endswith(".gain_db") and "min" in row]
+    below = f"far below {_number(min(gains))} dB" if gains else "far below its row's limit"
+    return _wrap(
+        "The gain, crossing and phase-margin rows hold where the loop benches measure them: INP "
+        "driven from an ideal source and OUT at 1.2 V, and at the common-mode ends INN at 0.2 V "
+        "or VDD - 1.4 V with OUT held at VDD/2 by a level shift in the feedback path. They are "
+        "not claimed at other output levels or from other sources. With OUT near VSS, as in a "
+        "unity follower at the lowest input common mode, the second stage's M6 leaves "
+        f"saturation and the DC gain is {below}. A resistance in series with INP lowers the "
+        "phase margin.")
 
 
 def opamp_conditions(rows, figures):
@@ -882,7 +891,7 @@ def opamp_conditions(rows, figures):
              "Mismatch rows take 40 samples at tt"
              + (f", and the trim rows at {_series(figures['corners'])}." if figures else ".")]
     if any(row["figure"].split(".")[0] in LOOP_BENCHES for row in rows):
-        lines += ["", *_wrap(LOOP_CONDITIONS)]
+        lines += ["", *loop_conditions(rows)]
     return lines
 
 

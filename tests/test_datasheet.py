@@ -194,6 +194,18 @@ def test_loop_conditions_only_with_loop_rows(rows, said):
     assert text.startswith("Every row holds at the corners below with CL = 5 pF")
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_loop_conditions_name_the_least_gain_limit(order):
+    rows = [GAIN, GAIN | {"name": "dc_gain_cm_ends", "figure": "loop_cm.gain_db", "min": 70}]
+    text = " ".join(datasheet.loop_conditions([rows[index] for index in order]))
+    assert "far below 70 dB" in text
+
+
+def test_loop_conditions_without_a_gain_row():
+    text = " ".join(datasheet.loop_conditions([ENDS]))
+    assert "far below its row's limit" in text and "dB" not in text
+
+
 @pytest.mark.parametrize("cell", ["opamp", "tia"])
 def test_pins_follow_the_cell(monkeypatch, cell):
     block = datasheet.BLOCKS[cell]
