@@ -223,8 +223,9 @@ check-resistors: all
 # if pytest, an own check or any sign-off run failed. pytest keeps about one
 # core busy, so it runs beside the own checks and sign-off, two jobs at a
 # time, and each job's output is printed whole when it ends. The op-amp's
-# sign-off, the longest job, starts first; the other configurations' each
-# take the slot that pytest leaves, not waiting behind the op-amp's faults.
+# sign-off, the longest job, starts first; the other configurations'
+# sign-off runs take the slot that pytest leaves, not waiting behind the
+# op-amp's faults.
 test: all
 	@$(MAKE) --no-print-directory --keep-going --jobs=2 --output-sync=target \
 	  signoff-opamp pytest check $(filter-out signoff-opamp,$(SIGNOFFS))
@@ -232,7 +233,9 @@ test: all
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SIGNOFFS)
+# every configuration is signed off even after one fails
+signoff: all
+	@$(MAKE) --no-print-directory --keep-going $(SIGNOFFS)
 
 $(SIGNOFFS): signoff-%: all
 	$(SIGNOFF) run signoff/$*.toml

@@ -872,8 +872,8 @@ LOOP_BENCHES = ("loop", "loop_cm")
 def loop_conditions(rows):
     """Where the loop benches measure the gain, crossing and phase-margin rows, and
     what is not claimed, with the least gain that a gain row asks for."""
-    gains = [row["min"] for row in rows if row["figure"].split(".")[0] in LOOP_BENCHES
-             and row["figure"].endswith(".gain_db") and "min" in row]
+    gains = [row["min"] for row in rows
+             if row["figure"] in {f"{bench}.gain_db" for bench in LOOP_BENCHES} and "min" in row]
     below = f"far below {_number(min(gains))} dB" if gains else "far below its row's limit"
     return _wrap(
         "The gain, crossing and phase-margin rows hold where the loop benches measure them: INP "
